@@ -8,9 +8,9 @@ XM5 vdd g5 out vss sg13_lv_nmos w=60u l=0.13u ng=12
 * the density of the vb5 replica, gm5 near gm4 / 8
 
 * lg output resistor
-XRO out ra vss rppd w=8u l=0.4u
-* 22 ohm a side, with the switches about 70 ohm across the pair
-XSO ra hgb rb vss sg13_lv_nmos w=50u l=0.13u ng=10
+XRO out ra vss rppd w=16u l=0.5u
+* 12 ohm a side, with the switches about 60 ohm across the pair
+XSO ra hgb rb vss sg13_lv_nmos w=40u l=0.13u ng=8
 * each half's switch sits between both halves' resistor ends, so the pair shares two parallel switches
 
 * wire loads

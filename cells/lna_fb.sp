@@ -9,16 +9,16 @@ XRG3 v3 g3 vss rhigh w=0.5u l=16.8u
 * follower and sinks
 XM3 vdd g3 s3 vss sg13_lv_nmos w=30u l=0.13u ng=6
 * small, because its gate loads x, so b is near 0.6
-XMS1 s3 vbs3 vss vss sg13_lv_nmos w=120u l=0.5u ng=24
-* 30 reference units, 1.5 mA
+XMS1 s3 vbs3 vss vss sg13_lv_nmos w=80u l=0.5u ng=16
+* 20 reference units, 1 mA
 XMS2 s3 vbs3 e3 vss sg13_lv_nmos w=120u l=0.5u ng=24
 XSS2 e3 hgb vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-* second sink on in lg only
+* second sink of 1.5 mA on in lg only
 
 * feedback resistor, first part shorted in lg
 XRF1 s3 f1 vss rppd w=4u l=1.43u
-XRF2 f1 f2 vss rppd w=4u l=1.27u
-* 210 ohm in hg, about 120 ohm in lg
+XRF2 f1 f2 vss rppd w=4u l=0.95u
+* 185 ohm in hg, about 95 ohm in lg
 XSF s3 hgb f1 vss sg13_lv_nmos w=100u l=0.13u ng=20
 XCF f2 in cap_cmim w=82u l=82u
 * 10 pF, 20 ohm at 0.8 GHz

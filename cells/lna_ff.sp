@@ -3,8 +3,8 @@
 * feed-forward device and cascode
 XCG in g4 cap_cmim w=90u l=90u
 * 12 pF, over 10 times Cgs4 + 2 Cgd4
-XM4 d4 g4 vss vss sg13_lv_nmos w=300u l=0.13u ng=60
-* gm4 about 62 mS at 5.9 mA, mid-code
+XM4 d4 g4 vss vss sg13_lv_nmos w=400u l=0.13u ng=80
+* gm4 about 69 mS at 6 mA, mid-code, wide for a low Vdsat
 XM4C out vcas4 d4 vss sg13_lv_nmos w=200u l=0.13u ng=40
 
 * servo amplifier

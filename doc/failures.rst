@@ -1,0 +1,65 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures are from the schematic at tt unless stated.
+
+Feed-forward device in triode
+-----------------------------
+
+The first cut set out's DC to 0.31 V so that the low-gain output switch would have gate drive. M4 then sat at
+V_DS = 0.14 V against a V_DSsat of 0.19 V, and its cascode fared no better, so the gain at 1.5 GHz was 7 dB from
+the source. The kit's V_DSsat is about 0.19 V for both devices at their current density, so out needs about
+0.5 V. The reference vo was raised to 0.52 V, and the R_O switches were moved between the two halves (see below)
+so that they keep enough drive at that level.
+
+Output and x nodes too slow
+---------------------------
+
+With out at 0.5 V the gain was 16 dB at 0.8 GHz but fell 3 to 4 dB by 2.5 GHz. The output node carried about
+0.6 pF (cascode drain, injector drains, output switches, mixer) and x about 0.27 pF. The injector fingers were
+shortened to the minimum length, the R_O switches were split into one switch per half placed across both
+halves' resistor ends (two switches in parallel instead of two in series, so a quarter of the capacitance for
+the same resistance), and M2 and M3 were narrowed. The band-edge gain rose from 11.2 to 13.8 dB, still short of
+the 14 dB limit. The attempts on this row are listed under "Band-edge gain".
+
+Noise-cancelling balance off the trim range
+-------------------------------------------
+
+With I5 at 0.34 mA the noise figure rose with every code, so the best code was 0 and the trim could not reach
+the balance. gm4 / gm5 was 11.5 against a balance near 9. The adder replica current was raised from 7.5 to
+27 uA, which sets I5 to 0.69 mA, and the figure fell from 2.89 to 2.6 dB with the curve nearly flat across the
+codes.
+
+Bias lines short of headroom
+----------------------------
+
+The first PMOS reference unit (4 um by 0.5 um at 50 uA) had a V_DSsat of 0.33 V, so the feeds of the replicas
+ran in triode and vo came out at 0.39 V instead of 0.5 V. The unit was widened to 8 um. The servo's tail source
+is still 39 mV inside triode at tt, which only lowers its tail current.
+
+Band-edge gain
+--------------
+
+Row gain_hg (at least 14 dB from 0.8 to 2.5 GHz) was missed on the schematic at tt by the first cuts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - least gain, 0.8 to 2.5 GHz, tt
+   * - 1
+     - output and x capacitance cut as above
+     - 13.4 dB
+   * - 2
+     - injector base raised from 22 to 26 fingers (I4 from 5.6 to 6.5 mA)
+     - 13.4 dB, no gain, because M4 left saturation at the higher density
+   * - 3
+     - cascode M4C at 0.18 um, then M3 from 60 to 30 um and M2 from 100 to 70 um
+     - 13.3 dB with the longer cascode, 13.9 dB with the narrower devices
+   * - 4
+     - M1 from 160 to 200 um with the bleed doubled, M4 from 300 to 400 um at the same current, M3's sink from
+       1.5 to 1 mA, output switches from 50 to 40 um
+     - 14.4 dB over every code (14.6 dB at mid-code)
+
+The row is met at tt. The same schematic gives 13.1 dB at ss_hot, where gm4 falls with the bias currents.
