@@ -3,9 +3,12 @@ BENCHES := ac sp noise iip3 power tran loop op
 
 .PHONY: results test pytest signoff
 
-# every bench at tt, then the table of results
+# every bench at tt, then its rows
 results:
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	  cat build/signoff/lna.sim.$$bench/spec/table.md; echo; \
+	done
 
 # what CI runs
 test: pytest signoff

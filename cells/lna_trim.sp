@@ -18,12 +18,12 @@ XPB1 vbin vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XNB1 vbin vbin vss vss sg13_lv_nmos w=2.8u l=0.13u
 XPB2 vcas vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XNB2 vcas vcas sc vss sg13_lv_nmos w=2.8u l=0.13u
-XRB2 sc vss vss rppd w=1u l=26.8u
-* 7 kohm puts M1's drain 0.26 V up
+XRB2 sc vss vss rppd w=1u l=34.6u
+* 9 kohm puts M1's drain 0.29 V up
 XPB3 vcas4 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XNB3 vcas4 vcas4 sc4 vss sg13_lv_nmos w=2.8u l=0.13u
-XRB3 sc4 vss vss rppd w=1u l=24.9u
-* 6.5 kohm puts M4's drain 0.25 V up
+XRB3 sc4 vss vss rppd w=1u l=23.7u
+* 6.2 kohm puts M4's drain 0.24 V up
 
 * output level and adder replica
 XPB4 vo vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
@@ -39,8 +39,8 @@ XCB5 vb5 vss cap_cmim w=10u l=10u
 
 * follower gate level
 XNG3 v3 nb vss vss sg13_lv_nmos w=4u l=0.5u
-XRG3 vdd v3 vss rppd w=1u l=11.2u
-* 3 kohm holds M3's gate 0.15 V below vdd
+XRG3 vdd v3 vss rppd w=1u l=7.47u
+* 2 kohm holds M3's gate 0.1 V below vdd
 
 * injector reference
 XNI pr nb vss vss sg13_lv_nmos w=4u l=0.5u
@@ -67,6 +67,10 @@ XT1 g1 t1 pinj vss sg13_lv_nmos w=1u l=0.13u
 XU1 g1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XT2 g2 t2 pinj vss sg13_lv_nmos w=1u l=0.13u
 XU2 g2 t2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+* finger gate caps filter the switches' channel noise, which reached out through the largest finger
+XCK0 g0 vdd cap_cmim w=18u l=18u
+XCK1 g1 vdd cap_cmim w=18u l=18u
+XCK2 g2 vdd cap_cmim w=18u l=18u
 
 * mode inverter
 XIP hgb hg vdd vdd sg13_lv_pmos w=4u l=0.13u

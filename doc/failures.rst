@@ -37,6 +37,38 @@ The first PMOS reference unit (4 um by 0.5 um at 50 uA) had a V_DSsat of 0.33 V,
 ran in triode and vo came out at 0.39 V instead of 0.5 V. The unit was widened to 8 um. The servo's tail source
 is still 39 mV inside triode at tt, which only lowers its tail current.
 
+Negative input resistance below 10 MHz
+--------------------------------------
+
+The sp bench found |S11| above 1 from 0.3 to 8 MHz in both modes, and K of -2.2 at 10 MHz in LG at ff_cold.
+The follower's gate coupling (C_3 with 50 kohm, corner near 1.6 MHz) lay above the corner of C_F with R_F
+and the source. Between the two, the loop gain rises with frequency while C_F still dominates the feedback
+impedance, and the input conductance comes out negative. The gate resistor was raised to 250 kohm, which puts
+the corner near 0.3 MHz. K is now above 6 from 10 MHz at every corner.
+
+Feedback sinks in triode in LG
+------------------------------
+
+In LG M3 carried 2.5 mA, its source fell, and both sinks were up to 46 mV inside triode at ss_hot. The second
+sink was cut from 1.5 to 0.5 mA, which the match in LG allows (Z_in 45 ohm at ss_hot), and M3's gate was
+moved from 0.15 to 0.1 V below vdd. The least headroom is now set by M4 and its cascode, 52 mV at ss_hot,
+after the drain of M4 was moved 15 mV down.
+
+Trim switch noise
+-----------------
+
+The noise figure stepped up from code 3 to code 4 although the supply current rose evenly. The 1 um pass
+switch of the largest injector finger put its channel noise on that finger's gate, 0.66 % of the output noise
+at 0.8 GHz. A 0.5 pF capacitor on each finger gate filters it. The figure now falls evenly with the code.
+
+Bias settling after the supply ramp
+-----------------------------------
+
+The plan allows 2 us from the end of the supply ramp. The tran bench finds every watched node within 1 mV of
+its final level 19 us after the start at tt. The slowest nodes are the servo output and the follower's gate,
+which follow the servo's dominant pole (400 kohm with 12 pF, about 5 us) and the input bias. The tran bench
+therefore starts its tone at 40 us. This is open and listed.
+
 Band-edge gain
 --------------
 

@@ -10,14 +10,15 @@ class MeasureError(Exception):
 
 
 class Table:
-    def __init__(self, path, columns, scale):
+    def __init__(self, path, columns, scale, repeated=None):
         self.path = path
         self.columns = columns
         self.scale_name = scale
+        self.repeated = repeated or {}
 
     @property
     def names(self):
-        return list(self.columns)
+        return list(self.columns) + list(self.repeated)
 
     @property
     def scale(self):
@@ -28,6 +29,8 @@ class Table:
 
     def column(self, name):
         key = name.lower()
+        if key in self.repeated:
+            raise MeasureError(f"{self.path}: column {name} appears {self.repeated[key]} times")
         if key not in self.columns:
             raise MeasureError(f"{self.path}: no column named {name}")
         return self.columns[key]
@@ -43,12 +46,14 @@ class Table:
 
 
 def read_table(path):
-    """Read a table written by ngspice wrdata with wr_singlescale and wr_vecnames."""
+    """Read a table written by ngspice wrdata with wr_singlescale and wr_vecnames, or an ASCII rawfile."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
+    if lines and lines[0].startswith("Title:"):
+        return _read_raw(path, lines)
 
     numbered = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
     if not numbered:
@@ -84,6 +89,66 @@ def read_table(path):
         else:
             raise MeasureError(f"{path}: column {name} appears {len(indices)} times")
     return Table(path, columns, header[0].lower())
+
+
+def _read_raw(path, lines):
+    """ASCII rawfile of one plot, as ngspice writes it with filetype=ascii."""
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip().lower()] = value.strip()
+    else:
+        raise MeasureError(f"{path}: rawfile has no Variables section")
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: rawfile header lacks the numbers of variables and points") from None
+    if "complex" in header.get("flags", ""):
+        raise MeasureError(f"{path}: complex rawfiles are not read")
+
+    # names may hold spaces, so the variable lines are split at tabs only
+    start = number + 1
+    names = []
+    for number in range(start, start + count):
+        fields = lines[number].split("\t") if number < len(lines) else []
+        if len(fields) < 3 or fields[1].strip() != str(len(names)):
+            raise MeasureError(f"{path}:{number + 1}: variable {len(names)} expected")
+        names.append(fields[2].strip().lower())
+    values_line = start + count
+    if values_line >= len(lines) or not lines[values_line].startswith("Values:"):
+        raise MeasureError(f"{path}:{values_line + 1}: Values section expected")
+
+    fields = [(number, field) for number, line in enumerate(lines[values_line + 1:], start=values_line + 2)
+              for field in line.split()]
+    if len(fields) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(fields)} fields in Values, {points} points of {count} variables need "
+                           f"{points * (count + 1)}")
+    data = np.empty((points, count))
+    for point in range(points):
+        row = fields[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0][1] != str(point):
+            raise MeasureError(f"{path}:{row[0][0]}: point {point} expected")
+        for index, (number, field) in enumerate(row[1:]):
+            try:
+                data[point, index] = float(field)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: field is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value is not finite")
+
+    columns, repeated = {}, {}
+    for index, name in enumerate(names):
+        if name in columns or name in repeated:
+            repeated[name] = repeated.get(name, 1) + 1
+            columns.pop(name, None)
+        else:
+            columns[name] = data[:, index]
+    if names[0] in repeated:
+        raise MeasureError(f"{path}: scale {names[0]} appears more than once")
+    return Table(path, columns, names[0], repeated)
 
 
 def _is_number(text):

@@ -8,7 +8,7 @@ import pytest
 
 from lna_measure import noise
 from lna_measure.wrdata import MeasureError, read_table
-from tables import write_table
+from tables import write_raw, write_table
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -103,6 +103,68 @@ def test_shares_need_one_frequency(tmp_path):
         noise.device_shares(path)
 
 
+def test_shares_from_rawfile_match_the_table():
+    # per-source names with spaces and repeats are skipped, as the _thermal columns are
+    from_raw = noise.device_shares(CASES / "noise_contributions.raw")
+    assert list(from_raw) == [
+        "share_n_xdut_x1_xm1_nsg13_lv_nmos", "share_rsn", "share_rsp",
+        "share_n_xdut_x1_xm2_nsg13_lv_nmos", "share_n_xdut_x1_xrf_nr1"]
+    assert list(from_raw.values()) == pytest.approx([35, 20, 20, 15, 10], abs=1e-5)
+
+
+def write_contributions(path, silent_device):
+    table = read_table(CASES / "noise_contributions.raw")
+    names = [name for name in table.names if name not in table.repeated]
+    values = [table.real(name)[0] for name in names]
+    names.insert(-1, "onoise_" + silent_device)
+    values.insert(-1, 0.0)
+    return write_raw(path, names, [values])
+
+
+def test_noisy_devices_pass():
+    noise.check_noisy(CASES / "noise_contributions.raw", ["*.nr1", "n.xdut.x1.xm?.*", "rs[pn]"])
+
+
+def test_silent_resistor_fails(tmp_path):
+    path = write_contributions(tmp_path / "contributions.raw", "n.xdut.x1.xrb.nr1")
+    assert noise.device_shares(path)["share_n_xdut_x1_xrb_nr1"] == 0
+    with pytest.raises(MeasureError, match="1 of 2 devices matching [*].nr1 give no noise: n.xdut.x1.xrb.nr1"):
+        noise.check_noisy(path, ["*.nr1"])
+
+
+def test_noisy_pattern_without_device_fails():
+    with pytest.raises(MeasureError, match="no device matches [*].rhigh"):
+        noise.check_noisy(CASES / "noise_contributions.raw", ["*.rhigh"])
+
+
+def write_source_case(path, kelvin, gain=3.0, amplifier=2e-9):
+    # the floating source is in series with both resistors, so each one's noise sees the source's
+    # own transfer, which is onoise_spectrum / inoise_spectrum
+    resistor = np.full(len(SWEEP), np.sqrt(4 * noise.BOLTZMANN * kelvin * 50) * gain)
+    total = np.sqrt(2 * resistor ** 2 + amplifier ** 2)
+    return write_table(path, {"frequency": SWEEP, "onoise_spectrum": total, "inoise_spectrum": total / gain,
+                              "onoise_rsp": resistor, "onoise_rsn": resistor})
+
+
+def test_source_temperature_of_known_case(tmp_path):
+    table = read_table(write_source_case(tmp_path / "nf.txt", 290.0))
+    for kelvin in noise.source_temperatures(table).values():
+        assert kelvin == pytest.approx(np.full(len(SWEEP), 290.0), rel=1e-6)
+
+
+def test_source_at_the_corner_temperature_fails(tmp_path):
+    path = write_source_case(tmp_path / "nf.txt", 363.15)
+    assert noise.worst_noise_figure(path) > 0
+    with pytest.raises(MeasureError, match="rsp sits 73.15 K away from 290 K"):
+        noise.worst_noise_figure(path, source_temperature=290)
+
+
+def test_source_check_needs_input_noise(tmp_path):
+    path = write_noise(tmp_path / "nf.txt", SWEEP, np.full(len(SWEEP), 3.0))
+    with pytest.raises(MeasureError, match="no column named inoise_spectrum"):
+        noise.worst_noise_figure(path, source_temperature=290)
+
+
 def run_cli(*arguments):
     return subprocess.run([sys.executable, "-m", "lna_measure.noise", *map(str, arguments)],
                           cwd=ROOT, capture_output=True, text=True)
@@ -131,3 +193,29 @@ def test_cli_fails_on_missing_code(tmp_path):
     assert completed.returncode != 0
     assert completed.stdout == ""
     assert "noise_code7.txt" in completed.stderr
+
+
+def test_cli_top_and_noisy():
+    completed = run_cli("--contributions", CASES / "noise_contributions.raw", "--top", 2, "--noisy", "*.nr1")
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stdout.splitlines() == ["share_n_xdut_x1_xm1_nsg13_lv_nmos = 35.0000", "share_rsn = 20.0000"]
+
+
+def test_cli_fails_on_silent_device(tmp_path):
+    path = write_contributions(tmp_path / "contributions.raw", "n.xdut.x1.xrb.nr1")
+    completed = run_cli("--contributions", path, "--noisy", "*.nr1")
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert "xrb.nr1" in completed.stderr
+
+
+def test_cli_source_temperature(tmp_path):
+    for code in range(8):
+        write_source_case(tmp_path / f"noise_code{code}.txt", 290.0 if code != 6 else 300.15)
+    pattern = tmp_path / "noise_code{code}.txt"
+    completed = run_cli("--pattern", pattern)
+    assert completed.returncode == 0, completed.stderr
+    completed = run_cli("--pattern", pattern, "--source-temperature", 290)
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert "noise_code6.txt: rsp sits 10.15 K away" in completed.stderr

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from lna_measure.wrdata import MeasureError, band_values, read_table, value_at
+from tables import write_raw
 
 CASES = Path(__file__).parent / "cases"
 
@@ -85,3 +86,51 @@ def test_band_outside_sweep_fails(low, high):
 def test_unordered_sweep_fails():
     with pytest.raises(MeasureError, match="strictly increasing"):
         band_values(np.array([0.0, 2.0, 1.0, 3.0]), np.zeros(4), 0.5, 2.5, "x")
+
+
+def test_rawfile_names_with_spaces():
+    table = read_table(CASES / "noise_contributions.raw")
+    assert table.scale.tolist() == [1.5e9]
+    assert table.real("onoise_n.xdut.x1.xrf.nr1_body thermal noise")[0] == pytest.approx(np.sqrt(0.095) * 1e-8)
+    assert table.real("onoise_spectrum")[0] == pytest.approx(1e-8)
+
+
+def test_rawfile_repeated_name_fails_only_when_read():
+    table = read_table(CASES / "noise_contributions.raw")
+    assert "onoise_n.xdut.x1.xm1.nsg13_lv_nmos_flicker" in table.names
+    assert table.real("onoise_n.xdut.x1.xm1.nsg13_lv_nmos")[0] > 0
+    with pytest.raises(MeasureError, match="appears 2 times"):
+        table.column("onoise_n.xdut.x1.xm1.nsg13_lv_nmos_flicker")
+
+
+def test_rawfile_points(tmp_path):
+    path = write_raw(tmp_path / "sweep.raw", ["frequency", "onoise_spectrum"],
+                     [[1e9, 2e-9], [2e9, 3e-9], [3e9, 4e-9]])
+    table = read_table(path)
+    assert len(table) == 3
+    assert table.scale.tolist() == [1e9, 2e9, 3e9]
+    assert table.real("onoise_spectrum").tolist() == [2e-9, 3e-9, 4e-9]
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("short", "fields in Values"),
+    ("complex", "complex rawfiles"),
+    ("unnumbered", "variable 1 expected"),
+    ("no variables", "no Variables section"),
+    ("text", "not a number"),
+])
+def test_bad_rawfiles_fail(tmp_path, fault, message):
+    path = write_raw(tmp_path / "bad.raw", ["frequency", "a", "b"], [[1e9, 1.0, 2.0], [2e9, 3.0, 4.0]],
+                     flags="complex" if fault == "complex" else "real")
+    text = path.read_text()
+    if fault == "short":
+        text = text.rstrip().rsplit("\n", 1)[0] + "\n"
+    elif fault == "unnumbered":
+        text = text.replace("\t1\ta\t", "\t7\ta\t")
+    elif fault == "no variables":
+        text = text.replace("Variables:\n", "")
+    elif fault == "text":
+        text = text.replace("\t3.000000000000000e+00", "\tnan?")
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_table(path)

@@ -1,0 +1,139 @@
+gingham-lna operating point and headroom, both modes, mid-code
+.include cells/lna.sp
+vdd vdd 0 {vdd}
+ib vdd ibias 100u
+vhg hgs 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
+rhg hgs hg 1k
+rt2 vdd t2 1k
+rt1 0 t1 1k
+rt0 0 t0 1k
+vin sp sn dc 0
+rsp sp inp 50
+rsn sn inn 50
+cpp inp 0 150f
+cpn inn 0 150f
+xdut vdd 0 inp inn outp outn ibias hg t2 t1 t0 lna
+rload outp outn 600 noisy=0
+cload outp outn 100f
+.control
+* devices of one half, signal path first
+* each kit mos is a subcircuit whose device is named after its model, and these names hold on the schematic only
+set path = ( xin.xm1.nsg13_lv_nmos xin.xm2.nsg13_lv_nmos xin.xmb.nsg13_lv_pmos xfb.xm3.nsg13_lv_nmos xfb.xms1.nsg13_lv_nmos xfb.xms2.nsg13_lv_nmos xff.xm4.nsg13_lv_nmos xff.xm4c.nsg13_lv_nmos xadd.xm5.nsg13_lv_nmos xtrim.xjb.nsg13_lv_pmos xtrim.xj0.nsg13_lv_pmos xtrim.xj1.nsg13_lv_pmos xtrim.xj2.nsg13_lv_pmos )
+set other = ( xin.xsl.nsg13_lv_pmos xfb.xss2.nsg13_lv_nmos xfb.xsf.nsg13_lv_nmos xff.xpt.nsg13_lv_pmos xff.xp1.nsg13_lv_pmos xff.xp2.nsg13_lv_pmos xff.xn1.nsg13_lv_nmos xff.xn2.nsg13_lv_nmos xadd.xso.nsg13_lv_nmos xtrim.xmr.nsg13_lv_nmos xtrim.xnp.nsg13_lv_nmos xtrim.xmp.nsg13_lv_pmos xtrim.xpb1.nsg13_lv_pmos xtrim.xnb1.nsg13_lv_nmos xtrim.xpb2.nsg13_lv_pmos xtrim.xnb2.nsg13_lv_nmos xtrim.xpb3.nsg13_lv_pmos xtrim.xnb3.nsg13_lv_nmos xtrim.xpb4.nsg13_lv_pmos xtrim.xn5.nsg13_lv_nmos xtrim.xp5.nsg13_lv_pmos xtrim.xpb5.nsg13_lv_pmos xtrim.xnb5.nsg13_lv_nmos xtrim.xng3.nsg13_lv_nmos xtrim.xni.nsg13_lv_nmos xtrim.xmi.nsg13_lv_pmos xtrim.xt0.nsg13_lv_nmos xtrim.xu0.nsg13_lv_pmos xtrim.xt1.nsg13_lv_nmos xtrim.xu1.nsg13_lv_pmos xtrim.xt2.nsg13_lv_nmos xtrim.xu2.nsg13_lv_pmos xtrim.xip.nsg13_lv_pmos xtrim.xin.nsg13_lv_nmos )
+set watch = ( outp outn inp xdut.xp.x xdut.xp.xff.g4 xdut.xp.xff.so xdut.xp.xfb.g3 xdut.xp.xadd.g5 )
+
+foreach d $path $other
+  save @n.xdut.xp.{$d}[vds] @n.xdut.xp.{$d}[vdss] @n.xdut.xp.{$d}[ids]
+end
+save @n.xdut.xn.xadd.xm5.nsg13_lv_nmos[ids] $watch
+
+* hg from the operating point, lg from 40 us
+tran 10n 100u 0 100n
+linearize
+* 39.9 us and 100 us on the 10 ns grid
+let at_hg = 3990
+let at_lg = length(time) - 1
+
+* drift over the last 5 us of each mode
+let drift = 0
+foreach node $watch
+  let wave = v({$node})
+  foreach at at_hg at_lg
+    let step = abs(wave[{$at}] - wave[{$at} - 500])
+    if step > drift
+      let drift = step
+    end
+  end
+end
+let drift_mv = drift*1e3
+echo "drift_mv = $&drift_mv"
+
+* headroom of each device
+* a signal-path device under 10 uA is off and is not counted
+* psp gives vds and vdsat of a pmos as source-drain values, so no sign change is needed
+let npath = 0
+foreach d $path
+  let npath = npath + 1
+end
+let count = 0
+let least_hg = 1e9
+let least_lg = 1e9
+set least_hg_dev = none
+set least_lg_dev = none
+foreach d $path $other
+  let count = count + 1
+  let vds = @n.xdut.xp.{$d}[vds]
+  let vdss = @n.xdut.xp.{$d}[vdss]
+  let ids = abs(@n.xdut.xp.{$d}[ids])
+  let vds_hg = nint(vds[at_hg]*1e4)/1e4
+  let vds_lg = nint(vds[at_lg]*1e4)/1e4
+  let vdss_hg = nint(vdss[at_hg]*1e4)/1e4
+  let vdss_lg = nint(vdss[at_lg]*1e4)/1e4
+  let margin_hg = nint((vds[at_hg] - vdss[at_hg])*1e4)/10
+  let margin_lg = nint((vds[at_lg] - vdss[at_lg])*1e4)/10
+  let ids_hg = nint(ids[at_hg]*1e6)/1e3
+  let ids_lg = nint(ids[at_lg]*1e6)/1e3
+  set tag = "not counted"
+  if count <= npath
+    set tag = ""
+    if ids[at_hg] < 1e-5
+      set tag = "off in hg"
+    else
+      if margin_hg < least_hg
+        let least_hg = margin_hg
+        set least_hg_dev = $d
+      end
+    end
+    if ids[at_lg] < 1e-5
+      set tag = "$tag off in lg"
+    else
+      if margin_lg < least_lg
+        let least_lg = margin_lg
+        set least_lg_dev = $d
+      end
+    end
+  end
+  echo "$d  hg: vds $&vds_hg V, vdsat $&vdss_hg V, margin $&margin_hg mV, $&ids_hg mA  lg: vds $&vds_lg V, vdsat $&vdss_lg V, margin $&margin_lg mV, $&ids_lg mA  $tag"
+end
+echo "least margin in hg: $&least_hg mV at $least_hg_dev"
+echo "least margin in lg: $&least_lg mV at $least_lg_dev"
+
+* adder current and output level
+let i5p = @n.xdut.xp.xadd.xm5.nsg13_lv_nmos[ids]
+let i5n = @n.xdut.xn.xadd.xm5.nsg13_lv_nmos[ids]
+let i5_p_hg_ma = i5p[at_hg]*1e3
+let i5_n_hg_ma = i5n[at_hg]*1e3
+let i5_p_lg_ma = i5p[at_lg]*1e3
+let i5_n_lg_ma = i5n[at_lg]*1e3
+let out_p_hg = outp[at_hg]
+let out_n_hg = outn[at_hg]
+let out_p_lg = outp[at_lg]
+let out_n_lg = outn[at_lg]
+echo "out dc in hg: $&out_p_hg V (p), $&out_n_hg V (n); in lg: $&out_p_lg V (p), $&out_n_lg V (n)"
+compose levels values $&out_p_hg $&out_n_hg $&out_p_lg $&out_n_lg
+let out_dc_v = vecmin(levels)
+
+* a drift means the start was no true operating point, so nothing is reported
+if drift_mv < 0.1
+  let margin_hg_mv = least_hg
+  let margin_lg_mv = least_lg
+  let margin_min_mv = least_hg
+  set least_dev = $least_hg_dev
+  if least_lg < least_hg
+    let margin_min_mv = least_lg
+    set least_dev = $least_lg_dev
+  end
+  echo "margin_min_mv is set by $least_dev"
+  echo "margin_min_mv = $&margin_min_mv"
+  echo "margin_hg_mv = $&margin_hg_mv"
+  echo "margin_lg_mv = $&margin_lg_mv"
+  echo "i5_p_hg_ma = $&i5_p_hg_ma"
+  echo "i5_n_hg_ma = $&i5_n_hg_ma"
+  echo "i5_p_lg_ma = $&i5_p_lg_ma"
+  echo "i5_n_lg_ma = $&i5_n_lg_ma"
+  echo "out_dc_v = $&out_dc_v"
+else
+  echo "error: the circuit drifted $&drift_mv mV in the last 5 us of a mode, so no operating point is reported"
+end
+.endc
+.end

@@ -1,0 +1,87 @@
+# gingham-lna
+
+gingham-lna is an inductorless wideband receive LNA for 0.8 to 2.5 GHz on IHP SG13G2, built from sg13_lv
+devices for a 1.14 to 1.26 V supply over -30 to 90 C. It takes a 100 ohm differential source and a 100 uA
+bias current, and drives a mixer modelled as 600 ohm in parallel with 100 fF differential. It has a
+high-gain mode (HG, `hg` high) and a high-linearity mode (LG, `hg` low), and a 3-bit trim (`t2 t1 t0`) of
+its noise-cancelling balance.
+
+Each half of the pseudo-differential pair is a noise-cancelling LNA after Bruccoleri, Klumperink and Nauta
+("Wide-band CMOS low-noise amplifier exploiting thermal noise canceling", IEEE JSSC, 2004), with the
+cascoded input stage and follower feedback of "Wideband Inductor-less LNA with Resistive Feedback and Noise
+Cancelation" (MSc thesis, Chalmers University of Technology, 2010, chapter 5). The channel noise of the input
+device M1 reaches the input and its drain x with the same sign, while the signal reaches them with opposite
+signs. The feed-forward device M4 senses the input, the follower M5 senses x, and their currents are summed
+at the output, where M1's noise cancels when gm4 / gm5 = (2 + b A) / b.
+
+```
+ vdd ──┬──────────────┬──────────────────────┬────────────────┬──────────────┐
+      R_L (rppd,     C_3──M3 (follower)     C_A──M5 (follower) injector       │
+       LG switch)     │    │                 │    │           (trim fingers)  │
+       x ─────────────┴────┼─────────────────┘    out ◄───────┘              │
+       │                  R_F (rppd, LG switch)   │                        R_O ── other half
+      M2 (cascode)         │                     M4C (cascode)          (LG switches)
+       │                  C_F (cmim)              │
+  in ─M1                   └──► in               M4 ── C_G ── in
+       │                                          └── servo: holds out at vo
+      vss
+```
+
+| block | file | contents |
+|---|---|---|
+| lna_in | cells/lna_in.sp | M1 and cascode M2, rppd load with a PMOS switch on its upper part, PMOS bleed |
+| lna_fb | cells/lna_fb.sp | C_3 and follower M3 with its sinks (a second one in LG), R_F with its LG switch, C_F, rhigh bias of the input |
+| lna_ff | cells/lna_ff.sp | C_G, M4 with cascode M4C, servo amplifier driving M4's gate bias through 400 kohm |
+| lna_add | cells/lna_add.sp | C_A and follower M5, R_O and its LG switch across both halves |
+| lna_trim | cells/lna_trim.sp | reference diode, bias replicas, injector with binary fingers gated by the code, the `hg` inverter |
+| lna_half, lna | cells/lna_half.sp, cells/lna.sp | one half from the five blocks, and the pair |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V |
+| inp, inn | input | 100 ohm differential RF input, DC-biased inside |
+| outp, outn | output | to the mixer, DC at about 0.52 V |
+| ibias | input | 100 uA into the pin |
+| hg | input, static | 1 for high gain, 0 for high linearity |
+| t2 t1 t0 | input, static | trim code, 0 to 7, mid-code 4 |
+
+Mode and trim are static pins decoded by one inverter, so the IP has no logic, no RTL and no logic fault.
+
+## Results
+
+Figures from `signoff run signoff/lna.toml` on this revision. Every figure is from the schematic with estimated
+wire loads (the half is not drawn yet), at tt (1.20 V, 27 C) and, in the last column, the worst of tt, ss_cold
+(1.14 V, -30 C), ss_hot (1.14 V, 90 C) and ff_cold (1.26 V, -30 C). Gain, step, S11, K and IIP3 are the
+worst over the trim codes that each bench runs.
+
+RESULTS_TABLE
+
+The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+
+## Use
+
+Two commands serve the design:
+
+| command | what it does |
+|---|---|
+| `make results` | runs every bench at tt and prints each bench's figures |
+| `make test` | runs the pytest tests of the measurement code, then `signoff run signoff/lna.toml` on every corner |
+
+`make test` is what CI runs (`.ci/run`, which installs the Python packages pinned in `requirements.txt` into
+`build/venv`). It needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` sign-off tool, which
+judges every row of the specification over the corners and mismatch samples. The last line that `signoff`
+prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending`.
+
+The measurement code in `lna_measure/` (S-parameter conversion with the mixer termination, Rollett K, noise
+figure, two-tone IIP3) uses numpy and scipy, and its tests compare against scikit-rf. All of them are served
+at the pinned versions.
+
+## Documents
+
+| file | contents |
+|---|---|
+| doc/design_review.rst | the findings on the plan, their fixes and the runs that cover them |
+| doc/failures.rst | design failures met on the way, with cause and fix |
