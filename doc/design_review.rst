@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers given only the requirements and the plan, and a second
 set of cases was worked through the plan later. Each finding below names the bench, row or test that covers it
-and its result on the schematic at tt in the run named under "Results". No limit was eased.
+and its result on the schematic at tt in the run of `signoff run signoff/lna.toml` whose table the README gives. No
+limit was eased.
 
 Findings on the plan
 --------------------
@@ -28,7 +29,7 @@ Findings on the plan
      - HG, ss_hot, 2.5 GHz. C_G was sized without M4's Miller capacitance, so M4's gate saw 0.78 of the input.
      - serious
      - M4 is cascoded and C_G is 12 pF, so the gate sees 0.95 of the input.
-     - rows gain_hg and main_tt (ac and tran benches): 14.4 dB and 16.4 dB
+     - rows gain_hg and main_tt (ac and tran benches): 14.6 dB and 16.5 dB
    * - R3
      - HG, 2.5 GHz. gm4 of 75 mS made the input capacitance 0.84 pF or more.
      - serious
@@ -38,8 +39,8 @@ Findings on the plan
      - HG, ss_hot, band edges. The noise budget left out the injector, M3's sink and the bias resistors.
      - serious
      - rhigh bias resistors of 40 kohm and more, rppd-degenerated injector fingers, spare current to M4.
-     - the noise bench prints each device's share at 1.5 GHz: the source 57 %, M4 15 %, R_F 4 %, the
-       injector 3.5 %, M1 3.4 % (both halves); row nf_hg: 2.70 dB
+     - the noise bench prints each device's share at 1.5 GHz: the source 57 %, M4 15 %, the upper part of
+       R_F 4 %, the injector base 3.6 %, M1 3.1 % (both halves); row nf_hg: 2.70 dB
    * - R5
      - Both modes, ss_cold. M3 and M5 DC-coupled to x put their sinks and M4 in triode.
      - fatal
@@ -88,11 +89,10 @@ Cases from the second review
        HG near code 0 and LG near code 7, where the step is smaller, and IIP3 is only known at mid-code.
      - serious
      - The ac bench bounds the least HG gain over every code and the gain step over every pair of codes (the
-       highest HG code against the lowest LG code and the reverse). The sp and iip3 benches still run at
-       mid-code only, and that is listed as pending until the trim procedure is built and they run at its
-       codes.
-     - row gain_step: 9.75 to 10.55 dB, row gain_hg: 14.4 dB over every code; sp and iip3 at other codes
-       pending
+       highest HG code against the lowest LG code and the reverse). The sp and iip3 benches run codes 0, 4
+       and 7 in each mode and each row takes the worst of the three.
+     - row gain_step: 9.7 to 10.6 dB and row gain_hg: 14.6 dB over every code; rows s11_hg, s11_lg,
+       k_hg, k_lg and iip3_lg over codes 0, 4 and 7: -11.8 dB, -13.7 dB, 2.90, 9.39 and 2.5 dBm
    * - C2
      - The drawn pair is never checked. A missing strap across the mirror axis (R_O, ibias) passes every row
        because the benches join the halves by name.

@@ -51,12 +51,28 @@ Mode and trim are static pins decoded by one inverter, so the IP has no logic, n
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` on this revision. Every figure is from the schematic with estimated
+Figures from `signoff run signoff/lna.toml` (the run that `make test` makes) on the design files as committed with this table. Every figure is from the schematic with estimated
 wire loads (the half is not drawn yet), at tt (1.20 V, 27 C) and, in the last column, the worst of tt, ss_cold
 (1.14 V, -30 C), ss_hot (1.14 V, 90 C) and ff_cold (1.26 V, -30 C). Gain, step, S11, K and IIP3 are the
 worst over the trim codes that each bench runs.
 
-RESULTS_TABLE
+| row | limit | tt | worst corner | met |
+|---|---|---|---|---|
+| gain_hg: HG gain, pins to mixer load, least over 0.8 to 2.5 GHz and every code | at least 14 dB | 14.6 dB | 13.0 dB, ss_hot | tt only |
+| gain_step: step between modes at 1.5 GHz, over every pair of codes | 8.5 to 11.5 dB | 9.7 to 10.6 dB | 7.6 dB ss_cold, 12.5 dB ff_cold | tt only |
+| s11_hg: HG input reflection, mixer load, codes 0, 4, 7 | at most -9 dB | -11.8 dB | -8.8 dB, ss_hot | tt, ss_cold, ff_cold |
+| s11_lg: LG input reflection | at most -9 dB | -13.7 dB | -12.4 dB, ss_hot | yes |
+| nf_hg: HG noise figure, best code, worst over the band | at most 4.0 dB | 2.70 dB | 3.32 dB, ss_hot | yes |
+| nf_hg_mismatch: the same in 10 fixed-seed samples at tt | at most 4.0 dB | 2.65 to 2.74 dB | | yes |
+| iip3_lg: LG IIP3, codes 0, 4, 7 | at least -8 dBm | 2.5 dBm | -1.2 dBm, ss_cold | yes |
+| k_hg, k_lg: least Rollett K, 10 MHz to 10 GHz | above 1 | 2.90, 9.39 | 2.63, 7.06, ss_cold | yes |
+| power_hg: supply power, HG, worse of mid-code and code 7 | at most 30 mW | 27.7 mW | (tt only) | yes |
+| main_tt, main: 1.5 GHz tone gain after the supply ramp | at least 14 dB | 16.5 dB | 15.3 dB, ss_hot | yes |
+| fb_stability: feedback loop phase margin, input open | at least 45 deg | 63 deg | 58 deg, ss_cold | yes |
+| servo_stability: servo phase margin, both modes, codes 0 and 7 | at least 45 deg | 89 deg | 88 deg, ff_cold | yes |
+| headroom (own row): least V_DS - V_DSsat of the signal devices | at least 50 mV | 60 mV | 52 mV, ss_hot | yes |
+| model_hg, model_lg: model against transistors at 1.5 GHz | at most 0.5 dB | not built | | no |
+| stretch: nf_hg at tt, iip3_lg at tt | 3.0 dB, -3 dBm | 2.70 dB, 2.5 dBm | | yes |
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
