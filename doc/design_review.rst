@@ -23,42 +23,47 @@ Findings on the plan
      - serious
      - R_F = R_s (1 + b A) - 1/(gm3 + gmb3) in each mode, with A near 3 and a second M3 sink in LG, and only
        part of R_F switched. C_F is 10 pF.
-     - rows s11_hg and s11_lg, and zin_hg_ohm and zin_lg_ohm of the sp bench: -11.3 dB, -13.1 dB, 49.4 and
-       34.9 ohm
+     - rows s11_hg and s11_lg, and zin_hg_ohm and zin_lg_ohm of the sp bench: -11.8 dB, -13.7 dB, 47.8 and
+       37.8 ohm
    * - R2
      - HG, ss_hot, 2.5 GHz. C_G was sized without M4's Miller capacitance, so M4's gate saw 0.78 of the input.
      - serious
      - M4 is cascoded and C_G is 12 pF, so the gate sees 0.95 of the input.
-     - rows gain_hg and main_tt (ac and tran benches): 14.6 dB and 16.5 dB
+     - rows gain_hg and main_tt (ac and tran benches): 14.6 dB and 16.5 dB; at ss_hot, the failing case,
+       gain_hg is 13.0 dB, still missed and listed
    * - R3
      - HG, 2.5 GHz. gm4 of 75 mS made the input capacitance 0.84 pF or more.
      - serious
      - M4 is 400 um at 6 mA with a cascode, and the input capacitance is printed per mode.
-     - cin_hg_ff of the sp bench: 264 fF per pin besides the 150 fF pad, row s11_hg
+     - cin_hg_ff of the sp bench: 251 to 278 fF per pin over codes 0, 4 and 7, besides the 150 fF
+       pad; row s11_hg
    * - R4
      - HG, ss_hot, band edges. The noise budget left out the injector, M3's sink and the bias resistors.
      - serious
      - rhigh bias resistors of 40 kohm and more, rppd-degenerated injector fingers, spare current to M4.
      - the noise bench prints each device's share at 1.5 GHz: the source 57 %, M4 15 %, the upper part of
-       R_F 4 %, the injector base 3.6 %, M1 3.1 % (both halves); row nf_hg: 2.70 dB
+       R_F 4 %, the injector base 3.6 %, M1 3.1 % (both halves); row nf_hg: 2.70 dB, and 3.32 dB at ss_hot, the failing case
    * - R5
      - Both modes, ss_cold. M3 and M5 DC-coupled to x put their sinks and M4 in triode.
      - fatal
      - M3 and M5 are coupled to x by C_3 and C_A and biased from replicas.
-     - row headroom of the project's own (op bench, least V_DS - V_DSsat of the signal devices): 56 mV
+     - row headroom of the project's own (op bench, least V_DS - V_DSsat of the signal devices): 60 mV, and 60 mV at
+       ss_cold, the failing case
    * - R6
      - LG, ss_cold. The R_L switch conducted in HG, the R_O switch had no drive and the R_F switch sat at the
        input's DC.
      - fatal
      - The R_L PMOS is at the vdd end, gated by hg. R_F's NMOS switch sits at M3's source (0.4 V). The R_O
        switches are NMOS devices at out's DC (0.52 V), one per half across both halves' resistor ends.
-     - rows gain_step, s11_lg and iip3_lg: 9.7 to 10.6 dB over every pair of codes, -13.1 dB, 3.5 dBm
+     - rows gain_step, s11_lg and iip3_lg: 9.7 to 10.6 dB over every pair of codes, -13.7 dB, 2.5 dBm;
+       at ss_cold, the failing case, the step is 7.6 dB because the R_O switches lose drive at 0.52 V,
+       still missed and listed
    * - R7
      - HG, 10 mismatch samples. I5 was a small difference of two large mirrored currents.
      - fatal
      - A servo holds out at vo through M4's gate bias, and M5 is biased from a replica at vo + Vgs5.
-     - I5 of each half from the op bench: 0.70 mA in both; row servo_stability: 84 degrees; row
-       nf_hg_mismatch
+     - I5 of each half from the op bench: 0.70 mA in both; row servo_stability: 89 degrees; row
+       nf_hg_mismatch: 2.74 dB in the worst of 10 samples
    * - R8
      - sp bench. ngspice ports are part of the DC circuit and pulled the inputs to ground.
      - fatal
