@@ -103,4 +103,4 @@ The full run of `signoff run signoff/lna.toml` on this schematic misses three ro
 2.5 GHz is 13.0 dB at ss_hot, where gm4 falls with the constant bias currents. The gain step is 7.6 dB at
 ss_cold and 12.5 dB at ff_cold, because the R_O switches sit at out's 0.52 V with a gate drive that follows
 the process and the supply. S11 in HG is -8.8 dB at ss_hot, where A falls at the band edge and Z_in rises to
-61 ohm. All three are on the pending list.
+58 ohm. All three are on the pending list.
