@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause and the fix. Figures are from the schematic at tt unless stated.
+Those of earlier versions come from single runs of the benches at tt on the schematic of that version, and
+those of the current design from the full run whose table the README gives.
 
 Feed-forward device in triode
 -----------------------------
