@@ -50,7 +50,7 @@ XRPI pr pinj vss rhigh w=0.5u l=16.8u
 XCPI pinj vdd cap_cmim w=26u l=26u
 
 * injector, base and binary fingers
-* each finger is 250 uA through 800 ohm of degeneration, so the injector's noise stays well under M4's
+* each finger is about 200 uA through 800 ohm of degeneration, so the injector's noise stays well under M4's
 XJB out pinj eb vdd sg13_lv_pmos w=88u l=0.13u ng=22
 XRJB vdd eb vss rppd w=22u l=2.8u
 XJ0 out g0 e0 vdd sg13_lv_pmos w=4u l=0.13u
