@@ -1,20 +1,80 @@
 CONFIG := signoff/lna.toml
 BENCHES := ac sp noise iip3 power tran loop op
+CROSSINGS := crossings/lna_crossings.toml
+CROSSING_BENCHES := ac sp noise op loop
+SIGNOFF_CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+VENV := build/venv
+IN_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: results test pytest signoff
+.PHONY: results test pytest signoff setup crossings
 
 # every bench at tt, then its rows
-results:
+results: setup
 	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	  $(IN_VENV) signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	  cat build/signoff/lna.sim.$$bench/spec/table.md; echo; \
 	done
+
+# the short benches at the crossings, each bench's table even where one fails
+crossings: setup
+	@failed=0; for bench in $(CROSSING_BENCHES); do \
+	  $(IN_VENV) signoff sim $(CROSSINGS) $$bench || failed=1; \
+	  cat build/signoff/lna_crossings.sim.$$bench/spec/table.md || failed=1; echo; \
+	done; exit $$failed
 
 # what CI runs
 test: pytest signoff
 
-pytest:
-	python3 -m pytest -q tests
+setup: $(VENV)/requirements.txt
 
-signoff:
-	signoff run $(CONFIG)
+# the copy of requirements.txt marks a finished install
+$(VENV)/requirements.txt: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	cp requirements.txt $@
+
+pytest: setup
+	$(IN_VENV) python3 -m pytest -q tests
+
+signoff: setup
+	@test -n "$(SIGNOFF_CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	@failed=0; for config in $(SIGNOFF_CONFIGS); do \
+	  $(IN_VENV) signoff run $$config || failed=1; \
+	done; exit $$failed
+
+# drawn pair: Magic draws the half and mirrors it, then the resistor layers Magic leaves out are added
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout
+LAYOUT_CELLS := $(patsubst cells/%,$(LAYOUT)/cells/%,$(wildcard cells/*.sp))
+LAYOUT_PNG := doc/lna_layout.png
+
+.PHONY: layout layout-png layout-caps
+
+layout: $(LAYOUT)/lna.gds $(LAYOUT)/lna_half.gds $(LAYOUT_CELLS)
+
+# Magic reads any .mag in its folder before generating a cell, so it starts in an empty one
+$(LAYOUT)/lna.gds $(LAYOUT)/lna_half.gds &: layout/lna.tcl layout/lna_half.tcl layout/resistor_marks.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a python with the klayout module" >&2; exit 1; }
+	rm -rf $(LAYOUT)/magic
+	mkdir -p $(LAYOUT)/magic
+	cd $(LAYOUT)/magic && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/lna.tcl < /dev/null > magic.log 2>&1
+	@! grep -B2 -A2 "^Error" $(LAYOUT)/magic/magic.log
+	@grep "size" $(LAYOUT)/magic/magic.log
+	for cell in lna_half lna; do \
+	  $(PYTHON_EXE) layout/resistor_marks.py $(LAYOUT)/magic/$$cell.gds $(LAYOUT)/$$cell.gds || exit 1; \
+	done
+
+# the schematics for LVS, without the estimated wire loads (cparasitic), which are ideal elements to LVS
+$(LAYOUT)/cells/%.sp: cells/%.sp
+	@mkdir -p $(@D)
+	sed '/cparasitic/d' $< > $@
+
+layout-png: $(LAYOUT)/lna.gds
+	klayout -b -r layout/layout_png.py -rd gds=$(LAYOUT)/lna.gds -rd png=$(LAYOUT_PNG) \
+	  -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# extracted capacitance of the signal nets, from the netlist that signoff extracts
+layout-caps: layout
+	signoff extract layout/lna_pair.toml lna
+	python3 layout/net_caps.py build/extracted/lna.spice

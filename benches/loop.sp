@@ -2,19 +2,6 @@ gingham-lna loop gains by Tian probes, feedback return and servo input
 .include cells/lna.sp
 .param hgsel=1 bit2=1 bit1=0 bit0=0
 
-* lna_half with the feedback return and the servo input brought out
-* it must be kept wired as cells/lna_half.sp
-.subckt probed_half vdd vss in out ra rb ibias hg t2 t1 t0 ret sense
-Xin vdd vss in x hg vcas vbp lna_in
-Xfb vdd vss x ret hgb nb vbin v3 lna_fb
-Xff vdd vss in out sense vcas4 vo vbp lna_ff
-Xadd vdd vss x out ra rb hgb vb5 lna_add
-Xtrim vdd vss ibias t2 t1 t0 hg hgb out vbin vcas vbp nb vb5 vo vcas4 v3 lna_trim
-XCV vcas vss cap_cmim w=26u l=26u
-XCV4 vcas4 vss cap_cmim w=26u l=26u
-XCIN in vss cparasitic c=40f
-.ends probed_half
-
 vdd vdd 0 {vdd}
 ib vdd ibias 100u
 vhg hgs 0 {hgsel*vdd}
@@ -29,8 +16,9 @@ rt0 t0s t0 1k
 * open input but for the pad, the worst passive source for both loops
 cpp inp 0 150f
 cpn inn 0 150f
-xp vdd 0 inp outp rp rn ibias hg t2 t1 t0 retp sensep probed_half
-xn vdd 0 inn outn rn rp ibias hg t2 t1 t0 retn sensen probed_half
+* the pair as cells/lna.sp joins it, with the loop breaks opened
+xp vdd 0 inp retp outp sensep ibias hg t2 t1 t0 lna_half
+xn vdd 0 inn retn outn sensen ibias hg t2 t1 t0 lna_half
 rload outp outn 600 noisy=0
 cload outp outn 100f
 
@@ -78,12 +66,12 @@ foreach k 0 1 2 3 4
   alterparam bit0 = $&lsb
   reset
 
-  * out sits a few mV off vo at a true operating point
+  * the servo's inputs sit a few mV apart at a true operating point
   op
-  let offset_mv = 1e3*(v(outp) - v(xp.vo))
-  echo "$mode code $&code: out $&v(outp) V, vo $&v(xp.vo) V"
-  if abs(offset_mv) > 20
-    echo "error: out is $&offset_mv mV off vo in $mode at code $&code, so the operating point is not trusted"
+  let offset_mv = 1e3*(v(xp.xff.sf) - v(xp.vo))
+  echo "$mode code $&code: out $&v(outp) V, servo inputs $&v(xp.xff.sf) and $&v(xp.vo) V"
+  if abs(offset_mv) > 10
+    echo "error: the servo inputs are $&offset_mv mV apart in $mode at code $&code, so the operating point is not trusted"
     let const.valid = 0
   end
 

@@ -2,7 +2,7 @@ gingham-lna operating point and headroom, both modes, mid-code
 .include cells/lna.sp
 vdd vdd 0 {vdd}
 ib vdd ibias 100u
-vhg hgs 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
+vhg hgs 0 pwl(0 {vdd} 40u {vdd} 40.1u 0)
 rhg hgs hg 1k
 rt2 vdd t2 1k
 rt1 0 t1 1k
@@ -16,11 +16,11 @@ xdut vdd 0 inp inn outp outn ibias hg t2 t1 t0 lna
 rload outp outn 600 noisy=0
 cload outp outn 100f
 .control
-* devices of one half, signal path first
+* devices of one half: every one that carries signal or bias current, then the switches
 * each kit mos is a subcircuit whose device is named after its model, and these names hold on the schematic only
-set path = ( xin.xm1.nsg13_lv_nmos xin.xm2.nsg13_lv_nmos xin.xmb.nsg13_lv_pmos xfb.xm3.nsg13_lv_nmos xfb.xms1.nsg13_lv_nmos xfb.xms2.nsg13_lv_nmos xff.xm4.nsg13_lv_nmos xff.xm4c.nsg13_lv_nmos xadd.xm5.nsg13_lv_nmos xtrim.xjb.nsg13_lv_pmos xtrim.xj0.nsg13_lv_pmos xtrim.xj1.nsg13_lv_pmos xtrim.xj2.nsg13_lv_pmos )
-set other = ( xin.xsl.nsg13_lv_pmos xfb.xss2.nsg13_lv_nmos xfb.xsf.nsg13_lv_nmos xff.xpt.nsg13_lv_pmos xff.xp1.nsg13_lv_pmos xff.xp2.nsg13_lv_pmos xff.xn1.nsg13_lv_nmos xff.xn2.nsg13_lv_nmos xadd.xso.nsg13_lv_nmos xtrim.xmr.nsg13_lv_nmos xtrim.xnp.nsg13_lv_nmos xtrim.xmp.nsg13_lv_pmos xtrim.xpb1.nsg13_lv_pmos xtrim.xnb1.nsg13_lv_nmos xtrim.xpb2.nsg13_lv_pmos xtrim.xnb2.nsg13_lv_nmos xtrim.xpb3.nsg13_lv_pmos xtrim.xnb3.nsg13_lv_nmos xtrim.xpb4.nsg13_lv_pmos xtrim.xn5.nsg13_lv_nmos xtrim.xp5.nsg13_lv_pmos xtrim.xpb5.nsg13_lv_pmos xtrim.xnb5.nsg13_lv_nmos xtrim.xng3.nsg13_lv_nmos xtrim.xni.nsg13_lv_nmos xtrim.xmi.nsg13_lv_pmos xtrim.xt0.nsg13_lv_nmos xtrim.xu0.nsg13_lv_pmos xtrim.xt1.nsg13_lv_nmos xtrim.xu1.nsg13_lv_pmos xtrim.xt2.nsg13_lv_nmos xtrim.xu2.nsg13_lv_pmos xtrim.xip.nsg13_lv_pmos xtrim.xin.nsg13_lv_nmos )
-set watch = ( outp outn inp xdut.xp.x xdut.xp.xff.g4 xdut.xp.xff.so xdut.xp.xfb.g3 xdut.xp.xadd.g5 )
+set path = ( xin.xm1.nsg13_lv_nmos xin.xm2a.nsg13_lv_nmos xin.xm2b.nsg13_lv_nmos xin.xm2d.nsg13_lv_nmos xin.xmb.nsg13_lv_pmos xfb.xm3.nsg13_lv_nmos xfb.xms1.nsg13_lv_nmos xfb.xms2.nsg13_lv_nmos xff.xm4.nsg13_lv_nmos xff.xm4ca.nsg13_lv_nmos xff.xm4cb.nsg13_lv_nmos xff.xm4cd.nsg13_lv_nmos xff.xja.nsg13_lv_pmos xff.xjb.nsg13_lv_pmos xadd.xm5.nsg13_lv_nmos xadd.xms5.nsg13_lv_nmos xff.xpt.nsg13_lv_pmos xff.xp1.nsg13_lv_pmos xff.xp2.nsg13_lv_pmos xff.xn1.nsg13_lv_nmos xff.xn2.nsg13_lv_nmos xtrim.xmr.nsg13_lv_nmos xtrim.xnp.nsg13_lv_nmos xtrim.xmp.nsg13_lv_pmos xtrim.xpb1.nsg13_lv_pmos xtrim.xn2r.nsg13_lv_nmos xtrim.xn1r.nsg13_lv_nmos xtrim.xnpc.nsg13_lv_nmos xtrim.xmpc.nsg13_lv_pmos xtrim.xpb2.nsg13_lv_pmos xtrim.xnb2.nsg13_lv_nmos xtrim.xpb3.nsg13_lv_pmos xtrim.xnb3.nsg13_lv_nmos xtrim.xpt.nsg13_lv_pmos xtrim.xpt0.nsg13_lv_pmos xtrim.xpt1.nsg13_lv_pmos xtrim.xpt2.nsg13_lv_pmos xtrim.xn4cr.nsg13_lv_nmos xtrim.xn4r.nsg13_lv_nmos xtrim.xng3.nsg13_lv_nmos xtrim.xnbl.nsg13_lv_nmos xtrim.xpbl.nsg13_lv_pmos )
+set other = ( xff.xsjn.nsg13_lv_nmos xff.xsjp.nsg13_lv_pmos xff.xsjc.nsg13_lv_pmos xfb.xss2.nsg13_lv_nmos xfb.xsf.nsg13_lv_nmos xtrim.xt0.nsg13_lv_nmos xtrim.xu0.nsg13_lv_pmos xtrim.xt1.nsg13_lv_nmos xtrim.xu1.nsg13_lv_pmos xtrim.xt2.nsg13_lv_nmos xtrim.xu2.nsg13_lv_pmos xtrim.xshn.nsg13_lv_nmos xtrim.xshp.nsg13_lv_pmos xtrim.xshc.nsg13_lv_nmos xtrim.xsln.nsg13_lv_nmos xtrim.xslp.nsg13_lv_pmos xtrim.xslc.nsg13_lv_nmos xtrim.xs4hn.nsg13_lv_nmos xtrim.xs4hp.nsg13_lv_pmos xtrim.xs4hc.nsg13_lv_nmos xtrim.xs4ln.nsg13_lv_nmos xtrim.xs4lp.nsg13_lv_pmos xtrim.xs4lc.nsg13_lv_nmos xtrim.xip.nsg13_lv_pmos xtrim.xin.nsg13_lv_nmos )
+set watch = ( outp outn inp xdut.xp.x xdut.xp.xff.g4 xdut.xp.xff.so xdut.xp.vinj xdut.xp.xfb.g3 xdut.xp.xadd.g5 xdut.xp.xadd.s5 )
 
 foreach d $path $other
   save @n.xdut.xp.{$d}[vds] @n.xdut.xp.{$d}[vdss] @n.xdut.xp.{$d}[ids]
@@ -49,7 +49,7 @@ let drift_mv = drift*1e3
 echo "drift_mv = $&drift_mv"
 
 * headroom of each device
-* a signal-path device under 10 uA is off and is not counted
+* a device under 10 uA is off and is not counted; switches run in triode by design
 * psp gives vds and vdsat of a pmos as source-drain values, so no sign change is needed
 let npath = 0
 foreach d $path

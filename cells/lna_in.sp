@@ -1,21 +1,29 @@
-.subckt lna_in vdd vss in x hg vcas vbleed
+.subckt lna_in vdd vss in x vcas vcash vcasl vbl
 
-* cascoded input device
+* input device
 * junction areas and perimeters are computed by the kit model (as = 0) in every cell
 XM1 d1 in vss vss sg13_lv_nmos w=200u l=0.13u ng=40
-* gm1 about 34 mS at 3.2 mA, the density of the vbin replica
-XM2 x vcas d1 vss sg13_lv_nmos w=70u l=0.13u ng=14
-* narrow, because its drain loads x
 
-* load, upper part shorted in lg
-XRU vdd mid vss rppd w=4u l=2.27u
-XRL mid x vss rppd w=4u l=1.82u
-XSL mid hg vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
-* ron about 15 ohm at vsg = vdd, so lg keeps A near 3
+* cascode, 20 units of 2.85 um
+* 4 units always pass to x, 16 pass to x in hg and to the dump in lg, so lg scales A by 1/5
+XM2A x vcas d1 vss sg13_lv_nmos w=11.4u l=0.13u ng=4
+XM2B x vcash d1 vss sg13_lv_nmos w=45.6u l=0.13u ng=16
+XM2D dump vcasl d1 vss sg13_lv_nmos w=45.6u l=0.13u ng=16
 
-* bleed
-XMB x vbleed vdd vdd sg13_lv_pmos w=110u l=0.2u ng=22
-* about 1.4 mA, so R_L carries 1.8 mA and x sits near 0.63 V
+* dump load, so the lg units see x's level and split as their width
+XRD vdd dump vss rppd w=4u l=1.6u
+XCD1 dump vss cap_cmim w=20u l=20u
+
+* load, four strips in parallel so each is a few squares long
+XRL1 vdd x vss rppd w=2u l=9u
+XRL2 vdd x vss rppd w=2u l=9u
+XRL3 vdd x vss rppd w=2u l=9u
+XRL4 vdd x vss rppd w=2u l=9u
+
+* bleed into the cascode's source
+* it takes half of I1 off M2 and R_L, so vcas stays low enough for its feed at ss cold and x carries
+* no bleed drain; its noise enters like M1's and cancels
+XMB d1 vbl vdd vdd sg13_lv_pmos w=48u l=0.3u ng=24
 
 * wire loads
 XCX x vss cparasitic c=25f

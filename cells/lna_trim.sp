@@ -1,76 +1,95 @@
-.subckt lna_trim vdd vss ibias t2 t1 t0 hg hgb out vbin vcas vbp nb vb5 vo vcas4 v3
+.subckt lna_trim vdd vss ibias t2 t1 t0 hg hgb vbin vcas vcash vcasl vcas4 vcas4h vcas4l vg4 vo vbl nb v3 vbp
 
 * reference diode and filtered nmos line
 XMR ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u
-* half of the 100 uA bench current, 12.5 uA/um for a low Vdsat in the sinks
 XRNB ibias nb vss rhigh w=0.5u l=33.7u
 XCNB nb vss cap_cmim w=26u l=26u
-* 100 kohm and 1 pF keep the reference diode's noise out of the 30x sink
 
-* pmos line
+* pmos line, units of four 2 um by 0.5 um fingers at 12.5 uA, near weak inversion for a low V_DSsat
+* each replica is fed from a whole number of units, and the M1 and M4 replicas are cascoded
+* like their devices, so DIBL does not move the mirrored currents
 XNP pd nb vss vss sg13_lv_nmos w=4u l=0.5u
-XMP pd pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XMP pd pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16
 XRPB pd vbp vss rhigh w=0.5u l=33.7u
 XCPB vbp vdd cap_cmim w=26u l=26u
 
-* replicas at 18 uA/um
-XPB1 vbin vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XNB1 vbin vbin vss vss sg13_lv_nmos w=2.8u l=0.13u
-XPB2 vcas vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XNB2 vcas vcas sc vss sg13_lv_nmos w=2.8u l=0.13u
-XRB2 sc vss vss rppd w=1u l=34.6u
-* 9 kohm puts M1's drain 0.29 V up
-XPB3 vcas4 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XNB3 vcas4 vcas4 sc4 vss sg13_lv_nmos w=2.8u l=0.13u
-XRB3 sc4 vss vss rppd w=1u l=23.7u
-* 6.2 kohm puts M4's drain 0.24 V up
+* input device replica, M1 and M2 at 1:40
+XPB1 vbin vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20
+XN2R vbin vcas d1r vss sg13_lv_nmos w=3u l=0.13u
+XN1R d1r vbin vss vss sg13_lv_nmos w=5u l=0.13u
 
-* output level and adder replica
-XPB4 vo vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XRB4 vo vss vss rppd w=1u l=27u
-* 7 kohm sets out near 0.52 V, above both Vdsat of M4 and its cascode
-XN5 p5 nb vss vss sg13_lv_nmos w=2.2u l=0.5u
-* 27 uA, a 24th of I5
-XP5 p5 p5 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-XPB5 vb5 p5 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-* weak inversion, so the feed still works 0.1 V below vdd
-XNB5 vb5 vb5 vo vss sg13_lv_nmos w=2.5u l=0.13u
-XCB5 vb5 vss cap_cmim w=10u l=10u
+* cascode gate line
+* the cascode gates sit within 0.19 V of vdd at ss hot, so their feeds run in deep weak inversion
+* from a line of their own
+XNPC pc nb vss vss sg13_lv_nmos w=4u l=0.5u
+XMPC pc pc vdd vdd sg13_lv_pmos w=160u l=0.5u ng=40
+XRPC pc vbpc vss rhigh w=0.5u l=33.7u
+XCPC vbpc vdd cap_cmim w=20u l=20u
+
+* cascode gates
+XPB2 vcas vbpc vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20
+XNB2 vcas vcas sc vss sg13_lv_nmos w=1.05u l=0.13u
+XRB2 sc vss vss rppd w=1u l=35u
+XPB3 vcas4 vbpc vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20
+XNB3 vcas4 vcas4 sc4 vss sg13_lv_nmos w=0.85u l=0.13u
+XRB3 sc4 vss vss rppd w=1u l=30u
+
+* feed-forward replica and trim, M4 and its cascode at 1:80
+* 18 base quarter units and 1, 2, 4 code quarter units, so code 4 gives 6 mA in M4
+XPT vg4 vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=36
+XPT0 vg4 g0 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
+XPT1 vg4 g1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4
+XPT2 vg4 g2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8
+XN4CR vg4 vcas4 d4r vss sg13_lv_nmos w=3.4u l=0.13u
+XN4R d4r vg4 vss vss sg13_lv_nmos w=4u l=0.13u
+
+* code switches on the unit gates
+XT0 g0 t0 vbp vss sg13_lv_nmos w=1u l=0.13u
+XU0 g0 t0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XT1 g1 t1 vbp vss sg13_lv_nmos w=1u l=0.13u
+XU1 g1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XT2 g2 t2 vbp vss sg13_lv_nmos w=1u l=0.13u
+XU2 g2 t2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XCK0 g0 vdd cap_cmim w=10u l=10u
+XCK1 g1 vdd cap_cmim w=10u l=10u
+XCK2 g2 vdd cap_cmim w=10u l=10u
+
+* output level at half scale
+* 0.24 of the supply, so out sits at 0.48 vdd and keeps the injector's headroom with the supply
+XRO1 vdd vo vss rhigh w=0.5u l=60.8u
+XRO2 vo vss vss rhigh w=0.5u l=19.2u
+XCVO vo vss cap_cmim w=20u l=20u
 
 * follower gate level
 XNG3 v3 nb vss vss sg13_lv_nmos w=4u l=0.5u
-XRG3 vdd v3 vss rppd w=1u l=7.47u
-* 2 kohm holds M3's gate 0.1 V below vdd
+XRG3 vdd v3 vss rppd w=1u l=4.4u
 
-* injector reference
-XNI pr nb vss vss sg13_lv_nmos w=4u l=0.5u
-XMI pr pr er vdd sg13_lv_pmos w=0.8u l=0.13u
-XRI vdd er vss rppd w=1u l=15.2u
-XRPI pr pinj vss rhigh w=0.5u l=16.8u
-XCPI pinj vdd cap_cmim w=26u l=26u
+* bleed gate line, the bleed at 1:24
+XNBL vbl nb vss vss sg13_lv_nmos w=4u l=0.5u
+XPBL vbl vbl vdd vdd sg13_lv_pmos w=2u l=0.3u
 
-* injector, base and binary fingers
-* each finger is about 200 uA through 800 ohm of degeneration, so the injector's noise stays well under M4's
-XJB out pinj eb vdd sg13_lv_pmos w=88u l=0.13u ng=22
-XRJB vdd eb vss rppd w=22u l=2.8u
-XJ0 out g0 e0 vdd sg13_lv_pmos w=4u l=0.13u
-XRJ0 vdd e0 vss rppd w=1u l=2.83u
-XJ1 out g1 e1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XRJ1 vdd e1 vss rppd w=2u l=2.82u
-XJ2 out g2 e2 vdd sg13_lv_pmos w=16u l=0.13u ng=4
-XRJ2 vdd e2 vss rppd w=4u l=2.81u
+* mode lines: transmission gate from the bias, and a clamp that turns the unit off
+XSHN vcas hg vcash vss sg13_lv_nmos w=1u l=0.13u
+XSHP vcas hgb vcash vdd sg13_lv_pmos w=2u l=0.13u
+XSHC vcash hgb vss vss sg13_lv_nmos w=1u l=0.13u
+XSLN vcas hgb vcasl vss sg13_lv_nmos w=1u l=0.13u
+XSLP vcas hg vcasl vdd sg13_lv_pmos w=2u l=0.13u
+XSLC vcasl hg vss vss sg13_lv_nmos w=1u l=0.13u
+XS4HN vcas4 hg vcas4h vss sg13_lv_nmos w=1u l=0.13u
+XS4HP vcas4 hgb vcas4h vdd sg13_lv_pmos w=2u l=0.13u
+XS4HC vcas4h hgb vss vss sg13_lv_nmos w=1u l=0.13u
+XS4LN vcas4 hgb vcas4l vss sg13_lv_nmos w=1u l=0.13u
+XS4LP vcas4 hg vcas4l vdd sg13_lv_pmos w=2u l=0.13u
+XS4LC vcas4l hg vss vss sg13_lv_nmos w=1u l=0.13u
 
-* code switches on the finger gates
-XT0 g0 t0 pinj vss sg13_lv_nmos w=1u l=0.13u
-XU0 g0 t0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XT1 g1 t1 pinj vss sg13_lv_nmos w=1u l=0.13u
-XU1 g1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XT2 g2 t2 pinj vss sg13_lv_nmos w=1u l=0.13u
-XU2 g2 t2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-* finger gate caps filter the switches' channel noise, which reached out through the largest finger
-XCK0 g0 vdd cap_cmim w=18u l=18u
-XCK1 g1 vdd cap_cmim w=18u l=18u
-XCK2 g2 vdd cap_cmim w=18u l=18u
+* cascode and bleed gate decoupling
+XCBL vbl vdd cap_cmim w=20u l=20u
+XCV vcas vss cap_cmim w=20u l=20u
+XCVH vcash vss cap_cmim w=20u l=20u
+XCVL vcasl vss cap_cmim w=20u l=20u
+XCV4 vcas4 vss cap_cmim w=20u l=20u
+XCV4H vcas4h vss cap_cmim w=20u l=20u
+XCV4L vcas4l vss cap_cmim w=20u l=20u
 
 * mode inverter
 XIP hgb hg vdd vdd sg13_lv_pmos w=4u l=0.13u

@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause and the fix. Figures are from the schematic at tt unless stated.
-Those of earlier versions come from single runs of the benches at tt on the schematic of that version, and
-those of the current design from the full run whose table the README gives.
+Those of earlier versions come from single runs of the benches (`signoff sim`) on the schematic of that
+version, and those of the current design from the full run whose table the README gives. The entries up to
+"Band-edge gain" belong to the first circuit; the later ones to its revision for the corners.
 
 Feed-forward device in triode
 -----------------------------
@@ -98,11 +99,130 @@ Row gain_hg (at least 14 dB from 0.8 to 2.5 GHz) was missed on the schematic at 
 
 The row is met at tt. The same schematic gives 13.1 dB at ss_hot, where gm4 falls with the bias currents.
 
-Open at the corners
--------------------
+Constant-gm bias rejected
+-------------------------
 
-The full run of `signoff run signoff/lna.toml` on this schematic misses three rows away from tt. The gain at
-2.5 GHz is 13.0 dB at ss_hot, where gm4 falls with the constant bias currents. The gain step is 7.6 dB at
-ss_cold and 12.5 dB at ff_cold, because the R_O switches sit at out's 0.52 V with a gate drive that follows
-the process and the supply. S11 in HG is -8.8 dB at ss_hot, where A falls at the band edge and Z_in rises to
-58 ohm. All three are on the pending list.
+A beta-multiplier referenced to rppd (1:4, 8 kohm, L 0.5 um) was simulated against a fixed current into
+the same M4 replica. Its reference gm moved from -19 % (ss_hot) to +21 % (ff_cold) of its tt value, and
+M4's gm from -9 % to +7 %, while a fixed current gave -7 % to +8 % for M4. The locked ss corners take wcs
+resistors, so a gm that follows 1/R_rppd falls exactly where the gain is short. The bias stays a set of
+ratios of the bench current. The current losses of the first circuit at ss_hot (I4 -19 %, I5 -27 %) came
+from rppd-degenerated mirrors and uncascoded replicas, so M1 and M4 now mirror from cascoded replicas
+and the injector current is set by the servo.
+
+Gain step from the first steered split
+--------------------------------------
+
+With 6 of 19 cascode units kept in LG, the step was 7.9 dB instead of the 10 dB of the unit ratio, at every
+corner within 0.4 dB. The units that are off in LG take their output conductance off x and out, and the
+injector's conductance falls with its current, so LG keeps more gain than the ratio. At first the LG units
+also drained to vdd and carried 25 % more than their share through DIBL, which the dump loads removed. The
+ratio was set to 4 of 20 units, which gives 9.7 dB at mid-code.
+
+Bleed on x in LG
+----------------
+
+With the bleed on x, LG left R_L a fifth of its current, x rose to 1.01 V and the bleed ran 77 mV inside
+triode, so x's conductance changed with the mode. The bleed now feeds the cascode's source d1. It takes 1.2
+mA off M2 and R_L in both modes, so it needs no switch, puts no drain capacitance on x, and lowers M2's
+gate bias, which its feed needed at ss_hot. Its noise enters at d1 and cancels like M1's.
+
+Adder gate above the supply at ss_cold
+--------------------------------------
+
+With M5's source on out, its gate needed out + Vgs5, 1.10 to 1.13 V at ss_cold against 0.99 V that its
+PMOS feed allows. M5 now has a sink of its own and its source s5 couples to out through 8 pF, so s5 sits at
+0.41 to 0.62 V and M5's gate is held 60 mV below vdd.
+
+Injector short of current at the slow corners
+---------------------------------------------
+
+The first injector (110 um) could not deliver I4 at ss_hot and ss_cold: its gate reached 0.04 V, the servo
+railed and out fell to 0.37 V, with M4C 50 to 110 mV inside triode. The injector is now 275 um with 22 ohm
+of degeneration, and out's reference is 0.48 vdd.
+
+Injector gates floating at RF
+-----------------------------
+
+The switched injector units' gates first reached the servo's capacitor through a transmission gate only.
+Their gate-drain capacitance then moved the gates with out, which made the injector a shunt load: the
+gain fell by 2.8 dB and NF rose by 1.5 dB at tt. Each gate node now has its own capacitor to vdd, 4 pF on
+the kept units and 2.7 pF on the switched ones.
+
+Servo phase margin in common mode
+---------------------------------
+
+In common mode out sees no mixer resistor, so its impedance is high and C_c adds a pole near 2 MHz. With the
+servo's gain raised to hold its offset, the common-mode phase margin fell to 44 deg at ff_cold. A 0.22 pF
+capacitor across two thirds of the 1.2 Mohm filter resistor adds a zero near 1 MHz, which gives 71 to 80
+deg over the corners.
+
+Servo offset
+------------
+
+The servo's inputs sat up to 17 mV apart at tt, because its output must sit far from its mirror's diode
+voltage to drive the injector and the first amplifier had a gain near 20. Longer input and load devices
+(80 um x 2 um, 64 um x 4 um) and a 10 kohm sense divider bring the offset within 8 mV at every corner,
+code and mode.
+
+Cascode gate feeds at ss_hot
+----------------------------
+
+The cascode gates sit within 0.19 V of vdd at ss_hot, and the PMOS units of the bias line have a
+V_DSsat of 0.19 V there, so the feeds of vcas and vcas4 ran 36 to 90 mV inside triode. They now come from
+a line of their own in deep weak inversion (V_DSsat 0.14 V at ss_hot), M4C is wider and the cascode diodes
+match their cascodes' density. The least margin of these feeds is 53 mV (ss_hot).
+
+Power at code 7
+---------------
+
+The first revision drew 30.02 mW at tt in HG at code 7. M3's sink was cut from 1.0 to 0.8 mA, I5 from 0.45
+to 0.4 mA, and M4's replica from 1:40 to 1:80, which gives 29.3 mW.
+
+Noise of the injector
+---------------------
+
+With 12 ohm of degeneration the injector and its resistor made 15 % of the output noise and NF rose from
+2.70 dB (first circuit) to 3.41 dB. With 22 ohm (0.14 V) it makes 12 % and NF is 3.30 dB. More
+degeneration needs more gate drive than the servo has at ss_hot.
+
+Band-edge gain, second series
+-----------------------------
+
+Row gain_hg on the revised circuit, least over 0.8 to 2.5 GHz and every code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - tt
+     - ss_hot
+   * - 5
+     - current steering, AC-coupled adder, servo on the injector, I1 2.6 mA without bleed
+     - 14.2 dB (mid-code)
+     - 13.1 dB (mid-code)
+   * - 6
+     - bleed into the cascode's source, R_L 300 ohm, A from 5.9 to 7.3
+     - 15.1 dB (mid-code)
+     - 13.9 dB (mid-code)
+   * - 7
+     - M4 from 400 to 320 um for S11, M4C and injector widened for headroom at ss_hot, gate capacitors
+     - 13.8 dB
+     - 12.8 dB
+
+The row is not met. The out node carries about 600 fF (mixer 200, M4C units 148, injector 165, adder branch
+60, wire 30) against about 14 mS, which puts its pole near 3.7 GHz, and the widths of M4C and the injector
+are set by headroom at 1.14 V. Any gain bought at out costs S11 (M4's width), power (the 30 mW row) or
+headroom. It stays in signoff/pending with its best figure.
+
+Trim optimum at the end of the range
+------------------------------------
+
+NF falls monotonically with the code at every corner (3.39 to 3.30 dB at tt, best code 7), so row
+trim_centre is missed. The code moves gm4 from 0.82 to 1.14 of its code-4 value. M4 makes 18 % of the
+output noise at mid-code and its share falls as 1/gm4, about 0.3 % of the output noise per code step, while
+M1, whose cancellation the code balances, is not among the ten largest contributors (each of those is above
+2 %). The slope of M4's own noise therefore outweighs the cancelling balance inside the range, and the
+lowest NF lies at the highest gm4 that the range reaches. Widening the range upward costs power at code 7,
+which is 29.3 mW against the 30 mW row. The row stays in signoff/pending with this analysis.

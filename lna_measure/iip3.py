@@ -8,7 +8,7 @@ from lna_measure.wrdata import MeasureError, read_table, report, run
 TONE_LOW = 2.10e9
 TONE_HIGH = 2.18e9
 PERIOD = 50e-9
-MIN_PERIODS = 2
+MIN_PERIODS = 1
 SAMPLES_PER_PERIOD = 4096
 SOURCE_IMPEDANCE = 100.0
 
@@ -33,7 +33,7 @@ def uniform_record(path, settle, period=PERIOD, samples_per_period=SAMPLES_PER_P
     periods = int(np.floor((time[-1] - start) / period + 1e-9))
     if periods < MIN_PERIODS:
         raise MeasureError(
-            f"{path}: {time[-1] - start:g} s left after settling, {MIN_PERIODS} periods of {period:g} s are needed")
+            f"{path}: {time[-1] - start:g} s left after settling, {MIN_PERIODS * period:g} s are needed")
     count = periods * samples_per_period
     grid = time[-1] - periods * period + np.arange(count) * (period / samples_per_period)
     return periods * period, CubicSpline(time, vout)(grid)

@@ -26,7 +26,8 @@ def source_intercept_dbm():
     return 10 * np.log10((2 * pin_intercept_amplitude()) ** 2 / (8 * 100) / 1e-3)
 
 
-def write_two_tone(path, emf, periods=2, uniform=False, seed=0, tones=(2.10e9, 2.18e9)):
+def write_two_tone(path, emf, periods=1, uniform=False, seed=0, tones=(2.10e9, 2.18e9), kick=0.0,
+                   kick_decay=0.3e-9):
     stop = SETTLE + periods * 50e-9
     if uniform:
         time = np.linspace(0, stop, int(stop / 8e-12) + 1)
@@ -35,7 +36,9 @@ def write_two_tone(path, emf, periods=2, uniform=False, seed=0, tones=(2.10e9, 2
         time = np.concatenate([[0], np.cumsum(steps)])
         time *= stop / time[-1]
     pins = emf / 2 * (np.cos(2 * np.pi * tones[0] * time) + np.cos(2 * np.pi * tones[1] * time))
-    return write_table(path, {"time": time, "vout": A1 * pins + A3 * pins ** 3})
+
+    start_up = kick * np.exp(-time / kick_decay)
+    return write_table(path, {"time": time, "vout": A1 * pins + A3 * pins ** 3 + start_up})
 
 
 @pytest.fixture
@@ -74,8 +77,16 @@ def test_longer_record_uses_whole_periods(tmp_path):
     assert iip3.intercept(iip3.two_tone(path, emf, SETTLE)) == pytest.approx(source_intercept_dbm(), abs=0.1)
 
 
+def test_start_up_is_left_out(tmp_path):
+    emf = 2 * 0.03 * pin_intercept_amplitude()
+    path = write_two_tone(tmp_path / "kick.txt", emf, kick=0.5)
+    assert iip3.intercept(iip3.two_tone(path, emf, SETTLE)) == pytest.approx(source_intercept_dbm(), abs=0.1)
+    lasting = write_two_tone(tmp_path / "lasting.txt", emf, kick=0.5, kick_decay=20e-9)
+    assert abs(iip3.intercept(iip3.two_tone(lasting, emf, SETTLE)) - source_intercept_dbm()) > 1
+
+
 def test_short_record_fails(tmp_path):
-    path = write_two_tone(tmp_path / "short.txt", 0.01, periods=1.9)
+    path = write_two_tone(tmp_path / "short.txt", 0.01, periods=0.95)
     with pytest.raises(MeasureError, match="s left after settling"):
         iip3.two_tone(path, 0.01, SETTLE)
 
@@ -89,6 +100,15 @@ def test_tone_off_bin_fails(tmp_path):
 def test_missing_file_fails(tmp_path, levels):
     with pytest.raises(MeasureError, match="cannot read"):
         iip3.measure(tmp_path / "absent.txt", 0.01, levels[2], levels[3], settle=SETTLE)
+
+
+def test_garbled_record_fails(tmp_path, levels):
+    lines = levels[0].read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].split()[0]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="1 fields, the header has 2"):
+        iip3.measure(garbled, levels[1], levels[2], levels[3], settle=SETTLE)
 
 
 def test_levels_in_wrong_order_fail(levels):

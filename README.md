@@ -15,26 +15,31 @@ signs. The feed-forward device M4 senses the input, the follower M5 senses x, an
 at the output, where M1's noise cancels when gm4 / gm5 = (2 + b A) / b.
 
 ```
- vdd ──┬──────────────┬──────────────────────┬────────────────┬──────────────┐
-      R_L (rppd,     C_3──M3 (follower)     C_A──M5 (follower) injector       │
-       LG switch)     │    │                 │    │           (trim fingers)  │
-       x ─────────────┴────┼─────────────────┘    out ◄───────┘              │
-       │                  R_F (rppd, LG switch)   │                        R_O ── other half
-      M2 (cascode)         │                     M4C (cascode)          (LG switches)
-       │                  C_F (cmim)              │
-  in ─M1                   └──► in               M4 ── C_G ── in
-       │                                          └── servo: holds out at vo
-      vss
+ vdd ──┬────────────┬───────────────────┬─────────────────────┬──────────────┐
+      R_L   bleed  C_3──M3 (follower)  C_A──M5 (follower)  injector units    │
+       │      │     │    │              │    s5 ── C_c ──┐  (servo-driven)   │
+       x ─────┼─────┴────┼──────────────┘    │           ▼        │          │
+       │      ▼         R_F (LG short)      sink        out ◄─────┘          │
+      M2 (20 units:      │                               │                   │
+       │  4 kept, 16   C_F ──► in                       M4C (20 units:       │
+       │  steered)                                       │   4 kept, 16 steered)
+  in ─M1 (d1)                                  in ─ C_G ─M4 (trimmed mirror) │
+       │                                                 │                   │
+      vss                                     servo: out/2 against vdd/4 ──► injector gates
 ```
 
 | block | file | contents |
 |---|---|---|
-| lna_in | cells/lna_in.sp | M1 and cascode M2, rppd load with a PMOS switch on its upper part, PMOS bleed |
-| lna_fb | cells/lna_fb.sp | C_3 and follower M3 with its sinks (a second one in LG), R_F with its LG switch, C_F, rhigh bias of the input |
-| lna_ff | cells/lna_ff.sp | C_G, M4 with cascode M4C, servo amplifier driving M4's gate bias through 400 kohm |
-| lna_add | cells/lna_add.sp | C_A and follower M5, R_O and its LG switch across both halves |
-| lna_trim | cells/lna_trim.sp | reference diode, bias replicas, injector with binary fingers gated by the code, the `hg` inverter |
-| lna_half, lna | cells/lna_half.sp, cells/lna.sp | one half from the five blocks, and the pair |
+| lna_in | cells/lna_in.sp | M1, cascode M2 as 4 kept and 16 steered units with their LG dump load, rppd load R_L, PMOS bleed into the cascode's source |
+| lna_fb | cells/lna_fb.sp | C_3 and follower M3 with its sinks (a second one in LG), R_F with its LG short, C_F, rhigh bias of the input |
+| lna_ff | cells/lna_ff.sp | C_G, M4 with cascode M4C as 4 kept and 16 steered units, the output level servo, the injector units with their LG switch |
+| lna_add | cells/lna_add.sp | C_A, follower M5 with its own sink, C_c from its source to out |
+| lna_trim | cells/lna_trim.sp | reference diode, PMOS lines, cascoded replicas of M1 and M4, the 3-bit trim of M4's replica, cascode and bleed gate lines, the mode lines, the output level divider, the `hg` inverter |
+| lna_half, lna | cells/lna_half.sp, cells/lna.sp | one half from the five blocks, and the pair, which joins each half's feedback return `fb` to its input and its servo input `sense` to its output |
+
+In LG the 16 steered units of both cascodes pass their current to dump loads and the matching injector units
+are switched off, so both paths carry a fifth of their HG signal. Only bias lines are switched. The step
+is a ratio of unit counts, and it stays within 9.1 to 10.1 dB at mid-code over the four corners of CI.
 
 ## Pins
 
@@ -42,7 +47,7 @@ at the output, where M1's noise cancels when gm4 / gm5 = (2 + b A) / b.
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
 | inp, inn | input | 100 ohm differential RF input, DC-biased inside |
-| outp, outn | output | to the mixer, DC at about 0.52 V |
+| outp, outn | output | to the mixer, DC at 0.48 vdd (0.58 V at 1.2 V) |
 | ibias | input | 100 uA into the pin |
 | hg | input, static | 1 for high gain, 0 for high linearity |
 | t2 t1 t0 | input, static | trim code, 0 to 7, mid-code 4 |
@@ -83,13 +88,28 @@ Two commands serve the design:
 | command | what it does |
 |---|---|
 | `make results` | runs every bench at tt and prints each bench's figures |
-| `make test` | runs the pytest tests of the measurement code, then `signoff run signoff/lna.toml` on every corner |
+| `make test` | runs the pytest tests of the measurement code, then `signoff run` on every configuration in `signoff/` (`signoff/lna.toml` on every corner) |
 
-`make test` is what CI runs (`.ci/run`, which installs the Python packages pinned in `requirements.txt` into
-`build/venv`). It needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` sign-off tool, which
+Both first run `make setup`, which creates `build/venv` with the Python packages pinned in `requirements.txt`
+and is redone when that file changes. `make test` is what CI runs (`.ci/run`, which installs the system
+packages that it needs). It needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` sign-off tool, which
 judges every row of the specification over the corners and mismatch samples. The last line that `signoff`
 prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`.
+
+The IIP3 rows read the bench `iip3`, which runs codes 0, 4 and 7 one after the other in a single run. Each
+transient keeps exactly one 50 ns period, the common period of the tones and of their third-order products,
+after 20 ns of settling.
+
+`make crossings` runs the short benches (ac, sp, noise, op and loop) and their rows at the crossings that the
+locked corners leave out, from `crossings/lna_crossings.toml`, and prints each bench's table. CI does not run it.
+
+| corner | process | supply | temperature | passives (res, cap, hbt) |
+|---|---|---|---|---|
+| ss_cold_bcs | ss | 1.14 V | -30 C | bcs |
+| ff_hot_low | ff | 1.14 V | 90 C | typical |
+| ss_hot_bcs | ss | 1.14 V | 90 C | bcs |
+| ff_cold_wcs | ff | 1.26 V | -30 C | wcs |
 
 The measurement code in `lna_measure/` (S-parameter conversion with the mixer termination, Rollett K, noise
 figure, two-tone IIP3) uses numpy and scipy, and its tests compare against scikit-rf. All of them are served
