@@ -1,12 +1,13 @@
-gingham-lna operating point and headroom, both modes, mid-code
+gingham-lna operating point and headroom, both modes, mid-code and code 7
 .include cells/lna.sp
 vdd vdd 0 {vdd}
 ib vdd ibias 100u
-vhg hgs 0 pwl(0 {vdd} 40u {vdd} 40.1u 0)
+vhg hgs 0 pwl(0 {vdd} 40u {vdd} 40.1u 0 120u 0 120.1u {vdd})
 rhg hgs hg 1k
 rt2 vdd t2 1k
-rt1 0 t1 1k
-rt0 0 t0 1k
+vlow low 0 pwl(0 0 80u 0 80.1u {vdd})
+rt1 low t1 1k
+rt0 low t0 1k
 vin sp sn dc 0
 rsp sp inp 50
 rsn sn inn 50
@@ -18,7 +19,7 @@ cload outp outn 100f
 .control
 * devices of one half: every one that carries signal or bias current, then the switches
 * each kit mos is a subcircuit whose device is named after its model, and these names hold on the schematic only
-set path = ( xin.xm1.nsg13_lv_nmos xin.xm2a.nsg13_lv_nmos xin.xm2b.nsg13_lv_nmos xin.xm2d.nsg13_lv_nmos xin.xmb.nsg13_lv_pmos xfb.xm3.nsg13_lv_nmos xfb.xms1.nsg13_lv_nmos xfb.xms2.nsg13_lv_nmos xff.xm4.nsg13_lv_nmos xff.xm4ca.nsg13_lv_nmos xff.xm4cb.nsg13_lv_nmos xff.xm4cd.nsg13_lv_nmos xff.xja.nsg13_lv_pmos xff.xjb.nsg13_lv_pmos xadd.xm5.nsg13_lv_nmos xadd.xms5.nsg13_lv_nmos xff.xpt.nsg13_lv_pmos xff.xp1.nsg13_lv_pmos xff.xp2.nsg13_lv_pmos xff.xn1.nsg13_lv_nmos xff.xn2.nsg13_lv_nmos xtrim.xmr.nsg13_lv_nmos xtrim.xnp.nsg13_lv_nmos xtrim.xmp.nsg13_lv_pmos xtrim.xpb1.nsg13_lv_pmos xtrim.xn2r.nsg13_lv_nmos xtrim.xn1r.nsg13_lv_nmos xtrim.xnpc.nsg13_lv_nmos xtrim.xmpc.nsg13_lv_pmos xtrim.xpb2.nsg13_lv_pmos xtrim.xnb2.nsg13_lv_nmos xtrim.xpb3.nsg13_lv_pmos xtrim.xnb3.nsg13_lv_nmos xtrim.xpt.nsg13_lv_pmos xtrim.xpt0.nsg13_lv_pmos xtrim.xpt1.nsg13_lv_pmos xtrim.xpt2.nsg13_lv_pmos xtrim.xn4cr.nsg13_lv_nmos xtrim.xn4r.nsg13_lv_nmos xtrim.xng3.nsg13_lv_nmos xtrim.xnbl.nsg13_lv_nmos xtrim.xpbl.nsg13_lv_pmos )
+set path = ( xin.xm1.nsg13_lv_nmos xin.xm2a.nsg13_lv_nmos xin.xm2b.nsg13_lv_nmos xin.xm2d.nsg13_lv_nmos xin.xmb.nsg13_lv_pmos xfb.xm3.nsg13_lv_nmos xfb.xms1.nsg13_lv_nmos xfb.xms2.nsg13_lv_nmos xff.xm4.nsg13_lv_nmos xff.xm4ca.nsg13_lv_nmos xff.xm4cb.nsg13_lv_nmos xff.xm4cd.nsg13_lv_nmos xff.xja.nsg13_lv_pmos xff.xjb.nsg13_lv_pmos xadd.xm5.nsg13_lv_nmos xadd.xms5.nsg13_lv_nmos xff.xpt.nsg13_lv_pmos xff.xp1.nsg13_lv_pmos xff.xp2.nsg13_lv_pmos xff.xn1.nsg13_lv_nmos xff.xn2.nsg13_lv_nmos xtrim.xmr.nsg13_lv_nmos xtrim.xnp.nsg13_lv_nmos xtrim.xmp.nsg13_lv_pmos xtrim.xpb1.nsg13_lv_pmos xtrim.xn1r.nsg13_lv_nmos xtrim.xnpc.nsg13_lv_nmos xtrim.xmpc.nsg13_lv_pmos xtrim.xpb2.nsg13_lv_pmos xtrim.xnb2.nsg13_lv_nmos xtrim.xpb3.nsg13_lv_pmos xtrim.xnb3.nsg13_lv_nmos xtrim.xpt.nsg13_lv_pmos xtrim.xpt0.nsg13_lv_pmos xtrim.xpt1.nsg13_lv_pmos xtrim.xpt2.nsg13_lv_pmos xtrim.xn4cr.nsg13_lv_nmos xtrim.xn4r.nsg13_lv_nmos xtrim.xng3.nsg13_lv_nmos xtrim.xnbl.nsg13_lv_nmos xtrim.xpbl.nsg13_lv_pmos )
 set other = ( xff.xsjn.nsg13_lv_nmos xff.xsjp.nsg13_lv_pmos xff.xsjc.nsg13_lv_pmos xfb.xss2.nsg13_lv_nmos xfb.xsf.nsg13_lv_nmos xtrim.xt0.nsg13_lv_nmos xtrim.xu0.nsg13_lv_pmos xtrim.xt1.nsg13_lv_nmos xtrim.xu1.nsg13_lv_pmos xtrim.xt2.nsg13_lv_nmos xtrim.xu2.nsg13_lv_pmos xtrim.xshn.nsg13_lv_nmos xtrim.xshp.nsg13_lv_pmos xtrim.xshc.nsg13_lv_nmos xtrim.xsln.nsg13_lv_nmos xtrim.xslp.nsg13_lv_pmos xtrim.xslc.nsg13_lv_nmos xtrim.xs4hn.nsg13_lv_nmos xtrim.xs4hp.nsg13_lv_pmos xtrim.xs4hc.nsg13_lv_nmos xtrim.xs4ln.nsg13_lv_nmos xtrim.xs4lp.nsg13_lv_pmos xtrim.xs4lc.nsg13_lv_nmos xtrim.xip.nsg13_lv_pmos xtrim.xin.nsg13_lv_nmos )
 set watch = ( outp outn inp xdut.xp.x xdut.xp.xff.g4 xdut.xp.xff.so xdut.xp.vinj xdut.xp.xfb.g3 xdut.xp.xadd.g5 xdut.xp.xadd.s5 )
 
@@ -27,19 +28,20 @@ foreach d $path $other
 end
 save @n.xdut.xn.xadd.xm5.nsg13_lv_nmos[ids] $watch
 
-* hg from the operating point, lg from 40 us
-tran 10n 100u 0 100n
+* hg at code 4 from the operating point, lg from 40 us, code 7 from 80 us, hg again from 120 us
+tran 10n 160u 0 100n
 linearize
-* 39.9 us and 100 us on the 10 ns grid
-let at_hg = 3990
-let at_lg = length(time) - 1
+* the last point of each state on the 10 ns grid
+compose ends values 3990 7990 11990 15999
+set states = ( hg_code4 lg_code4 lg_code7 hg_code7 )
 
-* drift over the last 5 us of each mode
+* drift over the last 5 us of each state
 let drift = 0
 foreach node $watch
   let wave = v({$node})
-  foreach at at_hg at_lg
-    let step = abs(wave[{$at}] - wave[{$at} - 500])
+  foreach k 0 1 2 3
+    let at = ends[$k]
+    let step = abs(wave[at] - wave[at - 500])
     if step > drift
       let drift = step
     end
@@ -48,59 +50,59 @@ end
 let drift_mv = drift*1e3
 echo "drift_mv = $&drift_mv"
 
-* headroom of each device
+* headroom of each device in each state
 * a device under 10 uA is off and is not counted; switches run in triode by design
 * psp gives vds and vdsat of a pmos as source-drain values, so no sign change is needed
 let npath = 0
 foreach d $path
   let npath = npath + 1
 end
+compose least values 1e9 1e9 1e9 1e9
+compose least_at values 0 0 0 0
 let count = 0
-let least_hg = 1e9
-let least_lg = 1e9
-set least_hg_dev = none
-set least_lg_dev = none
 foreach d $path $other
   let count = count + 1
   let vds = @n.xdut.xp.{$d}[vds]
   let vdss = @n.xdut.xp.{$d}[vdss]
   let ids = abs(@n.xdut.xp.{$d}[ids])
-  let vds_hg = nint(vds[at_hg]*1e4)/1e4
-  let vds_lg = nint(vds[at_lg]*1e4)/1e4
-  let vdss_hg = nint(vdss[at_hg]*1e4)/1e4
-  let vdss_lg = nint(vdss[at_lg]*1e4)/1e4
-  let margin_hg = nint((vds[at_hg] - vdss[at_hg])*1e4)/10
-  let margin_lg = nint((vds[at_lg] - vdss[at_lg])*1e4)/10
-  let ids_hg = nint(ids[at_hg]*1e6)/1e3
-  let ids_lg = nint(ids[at_lg]*1e6)/1e3
-  set tag = "not counted"
-  if count <= npath
-    set tag = ""
-    if ids[at_hg] < 1e-5
-      set tag = "off in hg"
-    else
-      if margin_hg < least_hg
-        let least_hg = margin_hg
-        set least_hg_dev = $d
-      end
-    end
-    if ids[at_lg] < 1e-5
-      set tag = "$tag off in lg"
-    else
-      if margin_lg < least_lg
-        let least_lg = margin_lg
-        set least_lg_dev = $d
+  set line = "$d"
+  foreach k 1 2 3 4
+    let at = ends[$k - 1]
+    let margin = nint((vds[at] - vdss[at])*1e4)/10
+    let current = nint(ids[at]*1e6)/1e3
+    set line = "$line  $states[$k] $&margin mV $&current mA"
+    if count <= npath
+      if ids[at] >= 1e-5
+        if margin < least[$k - 1]
+          let least[$k - 1] = margin
+          let least_at[$k - 1] = count
+        end
       end
     end
   end
-  echo "$d  hg: vds $&vds_hg V, vdsat $&vdss_hg V, margin $&margin_hg mV, $&ids_hg mA  lg: vds $&vds_lg V, vdsat $&vdss_lg V, margin $&margin_lg mV, $&ids_lg mA  $tag"
+  if count > npath
+    set line = "$line  not counted"
+  end
+  echo "$line"
 end
-echo "least margin in hg: $&least_hg mV at $least_hg_dev"
-echo "least margin in lg: $&least_lg mV at $least_lg_dev"
+
+* the device that sets each state's least margin
+foreach k 1 2 3 4
+  let count = 0
+  foreach d $path
+    let count = count + 1
+    if count = least_at[$k - 1]
+      let value = least[$k - 1]
+      echo "least margin at $states[$k]: $&value mV at $d"
+    end
+  end
+end
 
 * adder current and output level
 let i5p = @n.xdut.xp.xadd.xm5.nsg13_lv_nmos[ids]
 let i5n = @n.xdut.xn.xadd.xm5.nsg13_lv_nmos[ids]
+let at_hg = ends[0]
+let at_lg = ends[1]
 let i5_p_hg_ma = i5p[at_hg]*1e3
 let i5_n_hg_ma = i5n[at_hg]*1e3
 let i5_p_lg_ma = i5p[at_lg]*1e3
@@ -115,15 +117,15 @@ let out_dc_v = vecmin(levels)
 
 * a drift means the start was no true operating point, so nothing is reported
 if drift_mv < 0.1
-  let margin_hg_mv = least_hg
-  let margin_lg_mv = least_lg
-  let margin_min_mv = least_hg
-  set least_dev = $least_hg_dev
-  if least_lg < least_hg
-    let margin_min_mv = least_lg
-    set least_dev = $least_lg_dev
+  let margin_hg_mv = least[0]
+  if least[3] < margin_hg_mv
+    let margin_hg_mv = least[3]
   end
-  echo "margin_min_mv is set by $least_dev"
+  let margin_lg_mv = least[1]
+  if least[2] < margin_lg_mv
+    let margin_lg_mv = least[2]
+  end
+  let margin_min_mv = vecmin(least)
   echo "margin_min_mv = $&margin_min_mv"
   echo "margin_hg_mv = $&margin_hg_mv"
   echo "margin_lg_mv = $&margin_lg_mv"
@@ -133,7 +135,7 @@ if drift_mv < 0.1
   echo "i5_n_lg_ma = $&i5_n_lg_ma"
   echo "out_dc_v = $&out_dc_v"
 else
-  echo "error: the circuit drifted $&drift_mv mV in the last 5 us of a mode, so no operating point is reported"
+  echo "error: the circuit drifted $&drift_mv mV in the last 5 us of a state, so no operating point is reported"
 end
 .endc
 .end

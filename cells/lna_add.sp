@@ -4,8 +4,8 @@
 XCA x g5 cap_cmim w=30u l=30u
 XRG5 v3 g5 vss rhigh w=0.5u l=84.5u
 XM5 vdd g5 s5 vss sg13_lv_nmos w=60u l=0.13u ng=12
-XMS5 s5 nb vss vss sg13_lv_nmos w=32u l=0.5u ng=8
-* 8 reference units, 0.4 mA
+XMS5 s5 nb vss vss sg13_lv_nmos w=48u l=0.5u ng=12
+* 12 reference units, 0.6 mA, which brings gm4/gm5 toward the cancelling balance
 
 * coupling to out, top plates on out
 * the follower's source keeps its own level, so M5 needs no gate above vdd at ss cold

@@ -11,14 +11,14 @@ XCG7 in g4 cap_cmim w=30u l=30u
 XCG8 in g4 cap_cmim w=30u l=30u
 XRG vg4 g4 vss rhigh w=0.5u l=34u
 
-* feed-forward device and cascode, 20 units of 11.4 um
+* feed-forward device and cascode, 29 units of 8.5 um
 XM4 d4 g4 vss vss sg13_lv_nmos w=320u l=0.13u ng=64
-XM4CA out vcas4 d4 vss sg13_lv_nmos w=45.6u l=0.13u ng=4
-XM4CB out vcas4h d4 vss sg13_lv_nmos w=182.4u l=0.13u ng=16
-XM4CD dump vcas4l d4 vss sg13_lv_nmos w=182.4u l=0.13u ng=16
+XM4CA out vcas4 d4 vss sg13_lv_nmos w=51u l=0.13u ng=6
+XM4CB out vcas4h d4 vss sg13_lv_nmos w=195.5u l=0.13u ng=23
+XM4CD dump vcas4l d4 vss sg13_lv_nmos w=195.5u l=0.13u ng=23
 
 * dump load, so the lg units see out's level and split as their width
-XRD vdd dump vss rppd w=10u l=3.9u
+XRD vdd dump vss rppd w=10u l=3.4u
 XCD1 dump vss cap_cmim w=20u l=20u
 
 * output level servo
@@ -42,13 +42,13 @@ XCI1 vinj vdd cap_cmim w=30u l=30u
 XCI2 vinj vdd cap_cmim w=30u l=30u
 XCI3 vinj vdd cap_cmim w=30u l=30u
 
-* injector, 20 units like the cascode, each part with its own degeneration
-* the servo sets its current to I4; in lg the 16 steered units are turned off, so the other 4 carry
+* injector, 29 units like the cascode, each part with its own degeneration
+* the servo sets its current to I4; in lg the 23 steered units are turned off, so the other 6 carry
 * the x-units share of I4 at the hg gate voltage and the servo keeps its range
-XJA out vinj eja vdd sg13_lv_pmos w=55u l=0.13u ng=11
-XRJA vdd eja vss rppd w=10u l=4u
-XJB out vinjb ejb vdd sg13_lv_pmos w=220u l=0.13u ng=44
-XRJB vdd ejb vss rppd w=40u l=4u
+XJA out vinj eja vdd sg13_lv_pmos w=63u l=0.13u ng=12
+XRJA vdd eja vss rppd w=11.6u l=4u
+XJB out vinjb ejb vdd sg13_lv_pmos w=241.5u l=0.13u ng=46
+XRJB vdd ejb vss rppd w=44.4u l=4u
 XSJN vinj hg vinjb vss sg13_lv_nmos w=8u l=0.13u ng=2
 XSJP vinj hgb vinjb vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XSJC vinjb hg vdd vdd sg13_lv_pmos w=2u l=0.13u

@@ -1,46 +1,47 @@
 .subckt lna_trim vdd vss ibias t2 t1 t0 hg hgb vbin vcas vcash vcasl vcas4 vcas4h vcas4l vg4 vo vbl nb v3 vbp
 
 * reference diode and filtered nmos line
+* the line filters use rppd, because with rhigh the dc solver found a false operating point with nb near 10 V
 XMR ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u
-XRNB ibias nb vss rhigh w=0.5u l=33.7u
+XRNB ibias nb vss rppd w=0.5u l=58u
 XCNB nb vss cap_cmim w=26u l=26u
 
 * pmos line, units of four 2 um by 0.5 um fingers at 12.5 uA, near weak inversion for a low V_DSsat
-* each replica is fed from a whole number of units, and the M1 and M4 replicas are cascoded
-* like their devices, so DIBL does not move the mirrored currents
+* each replica is fed from a whole number of units, and the M4 replica is cascoded like M4, so DIBL does not
+* move the trimmed current
 XNP pd nb vss vss sg13_lv_nmos w=4u l=0.5u
 XMP pd pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16
-XRPB pd vbp vss rhigh w=0.5u l=33.7u
+XRPB pd vbp vss rppd w=0.5u l=58u
 XCPB vbp vdd cap_cmim w=26u l=26u
 
-* input device replica, M1 and M2 at 1:40
-XPB1 vbin vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20
-XN2R vbin vcas d1r vss sg13_lv_nmos w=3u l=0.13u
-XN1R d1r vbin vss vss sg13_lv_nmos w=5u l=0.13u
+* input device replica at 1:40, a diode, because a cascoded replica left no room at ff hot 1.14 V
+XPB1 vbin vbp vdd vdd sg13_lv_pmos w=52u l=0.5u ng=26
+XN1R vbin vbin vss vss sg13_lv_nmos w=5u l=0.13u
 
 * cascode gate line
 * the cascode gates sit within 0.19 V of vdd at ss hot, so their feeds run in deep weak inversion
 * from a line of their own
 XNPC pc nb vss vss sg13_lv_nmos w=4u l=0.5u
-XMPC pc pc vdd vdd sg13_lv_pmos w=160u l=0.5u ng=40
-XRPC pc vbpc vss rhigh w=0.5u l=33.7u
+XMPC pc pc vdd vdd sg13_lv_pmos w=640u l=0.5u ng=160
+XRPC pc vbpc vss rppd w=0.5u l=58u
 XCPC vbpc vdd cap_cmim w=20u l=20u
 
 * cascode gates
-XPB2 vcas vbpc vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20
-XNB2 vcas vcas sc vss sg13_lv_nmos w=1.05u l=0.13u
-XRB2 sc vss vss rppd w=1u l=35u
-XPB3 vcas4 vbpc vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20
-XNB3 vcas4 vcas4 sc4 vss sg13_lv_nmos w=0.85u l=0.13u
-XRB3 sc4 vss vss rppd w=1u l=30u
+XPB2 vcas vbpc vdd vdd sg13_lv_pmos w=320u l=0.5u ng=80
+XNB2 vcas vcas sc vss sg13_lv_nmos w=0.4u l=0.13u
+XRB2 sc vss vss rppd w=1u l=16u
+XPB3 vcas4 vbpc vdd vdd sg13_lv_pmos w=320u l=0.5u ng=80
+XNB3 vcas4 vcas4 sc4 vss sg13_lv_nmos w=0.4u l=0.13u
+XRB3 sc4 vss vss rppd w=1u l=16.8u
 
 * feed-forward replica and trim, M4 and its cascode at 1:80
-* 18 base quarter units and 1, 2, 4 code quarter units, so code 4 gives 6 mA in M4
+* 18 base quarter-units and 1, 2, 4 code quarter-units, so code 4 gives 6.4 mA in M4 and the codes span
+* 0.82 to 1.14 of it
 XPT vg4 vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=36
 XPT0 vg4 g0 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
 XPT1 vg4 g1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4
 XPT2 vg4 g2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8
-XN4CR vg4 vcas4 d4r vss sg13_lv_nmos w=3.4u l=0.13u
+XN4CR vg4 vcas4 d4r vss sg13_lv_nmos w=4.9u l=0.13u
 XN4R d4r vg4 vss vss sg13_lv_nmos w=4u l=0.13u
 
 * code switches on the unit gates
@@ -55,9 +56,9 @@ XCK1 g1 vdd cap_cmim w=10u l=10u
 XCK2 g2 vdd cap_cmim w=10u l=10u
 
 * output level at half scale
-* 0.24 of the supply, so out sits at 0.48 vdd and keeps the injector's headroom with the supply
-XRO1 vdd vo vss rhigh w=0.5u l=60.8u
-XRO2 vo vss vss rhigh w=0.5u l=19.2u
+* a quarter of the supply, so out sits at half of vdd and keeps the injector's headroom with the supply
+XRO1 vdd vo vss rhigh w=0.5u l=60u
+XRO2 vo vss vss rhigh w=0.5u l=20u
 XCVO vo vss cap_cmim w=20u l=20u
 
 * follower gate level

@@ -117,7 +117,9 @@ With 6 of 19 cascode units kept in LG, the step was 7.9 dB instead of the 10 dB 
 corner within 0.4 dB. The units that are off in LG take their output conductance off x and out, and the
 injector's conductance falls with its current, so LG keeps more gain than the ratio. At first the LG units
 also drained to vdd and carried 25 % more than their share through DIBL, which the dump loads removed. The
-ratio was set to 4 of 20 units, which gives 9.7 dB at mid-code.
+ratio was set to 4 of 20 units, which gave 9.7 dB at mid-code. Raising I5 from 0.42 to 0.62 mA and M1's
+diode replica moved the step, and 6 of 29 units centre it between 8.8 and 11.1 dB over the corners, every
+pair of codes and the mismatch samples at tt.
 
 Bleed on x in LG
 ----------------
@@ -138,8 +140,8 @@ Injector short of current at the slow corners
 ---------------------------------------------
 
 The first injector (110 um) could not deliver I4 at ss_hot and ss_cold: its gate reached 0.04 V, the servo
-railed and out fell to 0.37 V, with M4C 50 to 110 mV inside triode. The injector is now 275 um with 22 ohm
-of degeneration, and out's reference is 0.48 vdd.
+railed and out fell to 0.37 V, with M4C 50 to 110 mV inside triode. The injector is now 304 um with 22 ohm
+of degeneration, and out's reference is half the supply.
 
 Injector gates floating at RF
 -----------------------------
@@ -173,18 +175,47 @@ V_DSsat of 0.19 V there, so the feeds of vcas and vcas4 ran 36 to 90 mV inside t
 a line of their own in deep weak inversion (V_DSsat 0.14 V at ss_hot), M4C is wider and the cascode diodes
 match their cascodes' density. The least margin of these feeds is 53 mV (ss_hot).
 
+Headroom at code 7
+------------------
+
+The op bench first ran at code 4 only. At code 7, which the trim picks, M4 carries 14 % more current: its
+replica's cascode fell to 34 mV at ff_cold and the servo's output device to 0 mV at ss_hot, because the
+injector's gate reached 0.2 V. The bench now holds both modes at codes 4 and 7. The injector was widened
+by 10 %, M4's replica cascode and M4C were widened, and the drop that sets d4 was trimmed, which gives
+50.5 mV at ff_cold and 52 mV at ss_hot.
+
+False operating point of the bias line
+--------------------------------------
+
+In one mismatch sample at ff_cold the ac bench found LG gains of -36 and -50 dB at codes 0 and 4 and normal
+ones at the other codes. The dc solution held nb, the filtered gate line of the reference diode, at 10.7 V,
+and a transient from it stayed there. The line's 100 kohm filter resistor was rhigh, whose model allowed
+this solution far outside its voltage range. The three line filters are now rppd of 30 kohm, and the same
+sample converges to the normal point.
+
+M1's replica at ff hot
+----------------------
+
+M1 first mirrored from a replica cascoded like M1, so the replica's M1 saw M1's drain voltage. At ff, 90 C
+and 1.14 V its gate (0.48 V) no longer covered both replica devices, and the replica's cascode ran 4 mV
+inside triode. The cascoded replica held I1 within -9 % to +7 % of tt over the corners and a diode
+replica within -11 % to +8 %, so M1 now mirrors from a diode at 6.5 units, and the cascoded replica remains
+for M4 only, whose trim sets the cancelling ratio.
+
 Power at code 7
 ---------------
 
 The first revision drew 30.02 mW at tt in HG at code 7. M3's sink was cut from 1.0 to 0.8 mA, I5 from 0.45
-to 0.4 mA, and M4's replica from 1:40 to 1:80, which gives 29.3 mW.
+to 0.4 mA, and M4's replica from 1:40 to 1:80, which gave 29.3 mW. I5 was later raised to 0.6 mA for the
+noise (below), and the pair draws 29.4 mW at code 7.
 
 Noise of the injector
 ---------------------
 
 With 12 ohm of degeneration the injector and its resistor made 15 % of the output noise and NF rose from
-2.70 dB (first circuit) to 3.41 dB. With 22 ohm (0.14 V) it makes 12 % and NF is 3.30 dB. More
-degeneration needs more gate drive than the servo has at ss_hot.
+2.70 dB (first circuit) to 3.41 dB. With 22 ohm (0.14 V) it made 12 % and NF was 3.30 dB. More
+degeneration needs more gate drive than the servo has at ss_hot. Raising I5 from 0.42 to 0.62 mA brought
+gm4/gm5 nearer the cancelling balance and NF to 2.97 dB (3.28 dB at ss_hot), with the injector at 11 %.
 
 Band-edge gain, second series
 -----------------------------
@@ -200,19 +231,20 @@ Row gain_hg on the revised circuit, least over 0.8 to 2.5 GHz and every code:
      - ss_hot
    * - 5
      - current steering, AC-coupled adder, servo on the injector, I1 2.6 mA without bleed
-     - 14.2 dB (mid-code)
+     - 14.0 dB (mid-code)
      - 13.1 dB (mid-code)
    * - 6
      - bleed into the cascode's source, R_L 300 ohm, A from 5.9 to 7.3
      - 15.1 dB (mid-code)
      - 13.9 dB (mid-code)
    * - 7
-     - M4 from 400 to 320 um for S11, M4C and injector widened for headroom at ss_hot, gate capacitors
-     - 13.8 dB
-     - 12.8 dB
+     - M4 from 400 to 320 um for S11, M4C and the injector widened for headroom at ss_hot and at code 7,
+       capacitors on the injector gates, I5 raised to 0.62 mA
+     - 13.6 dB
+     - 12.7 dB
 
-The row is not met. The out node carries about 600 fF (mixer 200, M4C units 148, injector 165, adder branch
-60, wire 30) against about 14 mS, which puts its pole near 3.7 GHz, and the widths of M4C and the injector
+The row is not met. The out node carries about 660 fF (mixer 200, M4C units 160, injector 180, adder branch
+90, wire 30) against about 15 mS, which puts its pole near 3.6 GHz, and the widths of M4C and the injector
 are set by headroom at 1.14 V. Any gain bought at out costs S11 (M4's width), power (the 30 mW row) or
 headroom. It stays in signoff/pending with its best figure.
 

@@ -30,24 +30,25 @@ at the output, where M1's noise cancels when gm4 / gm5 = (2 + b A) / b.
 
 | block | file | contents |
 |---|---|---|
-| lna_in | cells/lna_in.sp | M1, cascode M2 as 4 kept and 16 steered units with their LG dump load, rppd load R_L, PMOS bleed into the cascode's source |
+| lna_in | cells/lna_in.sp | M1, cascode M2 as 6 kept and 23 steered units with their LG dump load, rppd load R_L, PMOS bleed into the cascode's source |
 | lna_fb | cells/lna_fb.sp | C_3 and follower M3 with its sinks (a second one in LG), R_F with its LG short, C_F, rhigh bias of the input |
-| lna_ff | cells/lna_ff.sp | C_G, M4 with cascode M4C as 4 kept and 16 steered units, the output level servo, the injector units with their LG switch |
+| lna_ff | cells/lna_ff.sp | C_G, M4 with cascode M4C as 6 kept and 23 steered units, the output level servo, the injector units with their LG switch |
 | lna_add | cells/lna_add.sp | C_A, follower M5 with its own sink, C_c from its source to out |
-| lna_trim | cells/lna_trim.sp | reference diode, PMOS lines, cascoded replicas of M1 and M4, the 3-bit trim of M4's replica, cascode and bleed gate lines, the mode lines, the output level divider, the `hg` inverter |
+| lna_trim | cells/lna_trim.sp | reference diode, PMOS lines, M1's diode replica, M4's cascoded replica with the 3-bit trim, cascode and bleed gate lines, the mode lines, the output level divider, the `hg` inverter |
 | lna_half, lna | cells/lna_half.sp, cells/lna.sp | one half from the five blocks, and the pair, which joins each half's feedback return `fb` to its input and its servo input `sense` to its output |
 
-In LG the 16 steered units of both cascodes pass their current to dump loads and the matching injector units
-are switched off, so both paths carry a fifth of their HG signal. Only bias lines are switched. The step
-is a ratio of unit counts, and it stays within 9.1 to 10.1 dB at mid-code over the four corners of CI.
+In LG the 23 steered units of both cascodes pass their current to dump loads and the matching injector units
+are switched off, so both paths carry 6/29 of their HG signal. Only bias lines are switched. The step is a
+ratio of unit counts, and it holds between 8.8 and 11.1 dB over the corners of CI, every pair of codes and
+the mismatch samples.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
-| inp, inn | input | 100 ohm differential RF input, DC-biased inside |
-| outp, outn | output | to the mixer, DC at 0.48 vdd (0.58 V at 1.2 V) |
+| inp, inn | input | 100 ohm differential RF input, DC-biased inside; the source must be floating or AC-coupled |
+| outp, outn | output | to the mixer, DC at half of vdd (0.61 V at 1.2 V) |
 | ibias | input | 100 uA into the pin |
 | hg | input, static | 1 for high gain, 0 for high linearity |
 | t2 t1 t0 | input, static | trim code, 0 to 7, mid-code 4 |
@@ -56,30 +57,39 @@ Mode and trim are static pins decoded by one inverter, so the IP has no logic, n
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` (the run that `make test` makes) on the design files as committed with this table. Every figure is from the schematic with estimated
-wire loads (the half is not drawn yet), at tt (1.20 V, 27 C) and, in the last column, the worst of tt, ss_cold
-(1.14 V, -30 C), ss_hot (1.14 V, 90 C) and ff_cold (1.26 V, -30 C). Gain, step, S11, K and IIP3 are the
-worst over the trim codes that each bench runs.
+Figures from `signoff run signoff/lna.toml` (the run that `make test` makes) on the design files as committed
+with this table. Every figure is from the schematic with estimated wire loads (the pair is not signed off as
+drawn yet), at tt (1.20 V, 27 C) and, in the last column, the worst of tt, ss_cold (1.14 V, -30 C), ss_hot
+(1.14 V, 90 C) and ff_cold (1.26 V, -30 C). Gain, step, S11, K and IIP3 are the worst over the trim codes that
+each bench runs.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
-| gain_hg: HG gain, pins to mixer load, least over 0.8 to 2.5 GHz and every code | at least 14 dB | 14.6 dB | 13.0 dB, ss_hot | tt only |
-| gain_step: step between modes at 1.5 GHz, over every pair of codes | 8.5 to 11.5 dB | 9.7 to 10.6 dB | 7.6 dB ss_cold, 12.5 dB ff_cold | tt only |
-| s11_hg: HG input reflection, mixer load, codes 0, 4, 7 | at most -9 dB | -11.8 dB | -8.8 dB, ss_hot | tt, ss_cold, ff_cold |
-| s11_lg: LG input reflection | at most -9 dB | -13.7 dB | -12.4 dB, ss_hot | yes |
-| nf_hg: HG noise figure, best code, worst over the band | at most 4.0 dB | 2.70 dB | 3.32 dB, ss_hot | yes |
-| nf_hg_mismatch: the same in 10 fixed-seed samples at tt | at most 4.0 dB | 2.65 to 2.74 dB | | yes |
-| iip3_lg: LG IIP3, codes 0, 4, 7 | at least -8 dBm | 2.5 dBm | -1.2 dBm, ss_cold | yes |
-| k_hg, k_lg: least Rollett K, 10 MHz to 10 GHz | above 1 | 2.90, 9.39 | 2.63, 7.06, ss_cold | yes |
-| power_hg: supply power, HG, worse of mid-code and code 7 | at most 30 mW | 27.7 mW | (tt only) | yes |
-| main_tt, main: 1.5 GHz tone gain after the supply ramp | at least 14 dB | 16.5 dB | 15.3 dB, ss_hot | yes |
-| fb_stability: feedback loop phase margin, input open | at least 45 deg | 63 deg | 58 deg, ss_cold | yes |
-| servo_stability: servo phase margin, both modes, codes 0 and 7 | at least 45 deg | 89 deg | 88 deg, ff_cold | yes |
-| headroom (own row): least V_DS - V_DSsat of the signal devices | at least 50 mV | 60 mV | 52 mV, ss_hot | yes |
+| gain_hg: HG gain, pins to mixer load, least over 0.8 to 2.5 GHz and every code | at least 14 dB | 13.6 dB | 12.7 dB, ss_hot | ss_cold and ff_cold only |
+| gain_step: step between modes at 1.5 GHz, over every pair of codes | 8.5 to 11.5 dB | 9.0 to 10.8 dB | 8.8 dB ff_cold, 11.1 dB ss_cold | yes |
+| gain_step_mismatch (own row): the same in 10 fixed-seed samples at tt | 8.5 to 11.5 dB | 8.8 to 11.0 dB | | yes |
+| s11_hg: HG input reflection, mixer load, codes 0, 4, 7 | at most -9 dB | -13.4 dB | -10.3 dB, ss_hot | yes |
+| s11_lg: LG input reflection | at most -9 dB | -10.3 dB | -9.4 dB, ss_hot | yes |
+| nf_hg: HG noise figure, best code, worst over the band | at most 4.0 dB | 2.98 dB | 3.29 dB, ss_hot | yes |
+| nf_hg_mismatch: the same in 10 fixed-seed samples at tt | at most 4.0 dB | 2.96 to 3.02 dB | | yes |
+| iip3_lg: LG IIP3, codes 0, 4, 7 | at least -8 dBm | 5.5 dBm | 4.5 dBm, ss_cold | yes |
+| k_hg, k_lg: least Rollett K, 10 MHz to 10 GHz | above 1 | 2.80, 10.4 | 2.64 ss_cold, 9.53 ff_cold | yes |
+| power_hg: supply power, HG, worse of mid-code and code 7 | at most 30 mW | 29.4 mW | (tt only) | yes |
+| main_tt, main: 1.5 GHz tone gain after the supply ramp | at least 14 dB | 15.9 dB | 15.2 dB, ss_hot | yes |
+| fb_stability: feedback loop phase margin, input open | at least 45 deg | 57 deg | 53 deg, ss_cold | yes |
+| servo_stability: servo phase margin, both modes, codes 0 and 7 | at least 45 deg | 74 deg | 72 deg, ff_cold | yes |
+| headroom (own row): least V_DS - V_DSsat of every device with signal or bias current, codes 4 and 7, both modes | at least 50 mV | 63 mV | 50.5 mV, ff_cold | yes |
+| trim_centre, trim_centre_mismatch (own rows): best-NF code neither 0 nor 7 | 1 to 6 | 7 | 7 at every corner and sample | no |
 | model_hg, model_lg: model against transistors at 1.5 GHz | at most 0.5 dB | not built | | no |
-| stretch: nf_hg at tt, iip3_lg at tt | 3.0 dB, -3 dBm | 2.70 dB, 2.5 dBm | | yes |
+| stretch: nf_hg at tt, iip3_lg at tt | 3.0 dB, -3 dBm | 2.98 dB, 5.5 dBm | | yes |
 
-The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`. The crossings
+outside CI are recorded in doc/crossings.rst.
+
+Other figures of the same run, at tt: supply current 22.8 mA (27.3 mW) at code 4, out's DC level 0.61 V (0.56 V at
+ss_cold), I5 0.62 mA per half, input resistance and extra capacitance at 1.5 GHz 48 ohm and 144 to 177 fF in
+HG, 42 ohm and 800 fF in LG (besides the 150 fF pad), and every bias node within 1 mV of its final level
+18 us after the supply ramp starts (29 us at ss_cold).
 
 ## Use
 
