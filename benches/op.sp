@@ -19,7 +19,7 @@ cload outp outn 100f
 .control
 * devices of one half: every one that carries signal or bias current, then the switches
 * each kit mos is a subcircuit whose device is named after its model, and these names hold on the schematic only
-set path = ( xin.xm1.nsg13_lv_nmos xin.xm2a.nsg13_lv_nmos xin.xm2b.nsg13_lv_nmos xin.xm2d.nsg13_lv_nmos xin.xmb.nsg13_lv_pmos xfb.xm3.nsg13_lv_nmos xfb.xms1.nsg13_lv_nmos xfb.xms2.nsg13_lv_nmos xff.xm4.nsg13_lv_nmos xff.xm4ca.nsg13_lv_nmos xff.xm4cb.nsg13_lv_nmos xff.xm4cd.nsg13_lv_nmos xff.xja.nsg13_lv_pmos xff.xjb.nsg13_lv_pmos xadd.xm5.nsg13_lv_nmos xadd.xms5.nsg13_lv_nmos xff.xpt.nsg13_lv_pmos xff.xp1.nsg13_lv_pmos xff.xp2.nsg13_lv_pmos xff.xn1.nsg13_lv_nmos xff.xn2.nsg13_lv_nmos xtrim.xmr.nsg13_lv_nmos xtrim.xnp.nsg13_lv_nmos xtrim.xmp.nsg13_lv_pmos xtrim.xpb1.nsg13_lv_pmos xtrim.xn1r.nsg13_lv_nmos xtrim.xnpc.nsg13_lv_nmos xtrim.xmpc.nsg13_lv_pmos xtrim.xpb2.nsg13_lv_pmos xtrim.xnb2.nsg13_lv_nmos xtrim.xpb3.nsg13_lv_pmos xtrim.xnb3.nsg13_lv_nmos xtrim.xpt.nsg13_lv_pmos xtrim.xpt0.nsg13_lv_pmos xtrim.xpt1.nsg13_lv_pmos xtrim.xpt2.nsg13_lv_pmos xtrim.xn4cr.nsg13_lv_nmos xtrim.xn4r.nsg13_lv_nmos xtrim.xng3.nsg13_lv_nmos xtrim.xnbl.nsg13_lv_nmos xtrim.xpbl.nsg13_lv_pmos )
+set path = ( xin.xm1.nsg13_lv_nmos xin.xm2a.nsg13_lv_nmos xin.xm2b.nsg13_lv_nmos xin.xm2d.nsg13_lv_nmos xin.xmb.nsg13_lv_pmos xfb.xm3.nsg13_lv_nmos xfb.xms1.nsg13_lv_nmos xfb.xms2.nsg13_lv_nmos xff.xm4.nsg13_lv_nmos xff.xm4ca.nsg13_lv_nmos xff.xm4cb.nsg13_lv_nmos xff.xm4cd.nsg13_lv_nmos xff.xja.nsg13_lv_pmos xff.xjb.nsg13_lv_pmos xadd.xm5.nsg13_lv_nmos xadd.xms5.nsg13_lv_nmos xff.xpt.nsg13_lv_pmos xff.xp1.nsg13_lv_pmos xff.xp2.nsg13_lv_pmos xff.xn1.nsg13_lv_nmos xff.xn2.nsg13_lv_nmos xtrim.xmr.nsg13_lv_nmos xtrim.xnp.nsg13_lv_nmos xtrim.xmp.nsg13_lv_pmos xtrim.xpb1.nsg13_lv_pmos xtrim.xn1r.nsg13_lv_nmos xtrim.xnpc.nsg13_lv_nmos xtrim.xmpc.nsg13_lv_pmos xtrim.xpb2.nsg13_lv_pmos xtrim.xnb2.nsg13_lv_nmos xtrim.xpb3.nsg13_lv_pmos xtrim.xnb3.nsg13_lv_nmos xtrim.xpt.nsg13_lv_pmos xtrim.xpt0.nsg13_lv_pmos xtrim.xpt1.nsg13_lv_pmos xtrim.xpt2.nsg13_lv_pmos xtrim.xn4r.nsg13_lv_nmos xtrim.xng3.nsg13_lv_nmos xtrim.xnbl.nsg13_lv_nmos xtrim.xpbl.nsg13_lv_pmos )
 set other = ( xff.xsjn.nsg13_lv_nmos xff.xsjp.nsg13_lv_pmos xff.xsjc.nsg13_lv_pmos xfb.xss2.nsg13_lv_nmos xfb.xsf.nsg13_lv_nmos xtrim.xt0.nsg13_lv_nmos xtrim.xu0.nsg13_lv_pmos xtrim.xt1.nsg13_lv_nmos xtrim.xu1.nsg13_lv_pmos xtrim.xt2.nsg13_lv_nmos xtrim.xu2.nsg13_lv_pmos xtrim.xshn.nsg13_lv_nmos xtrim.xshp.nsg13_lv_pmos xtrim.xshc.nsg13_lv_nmos xtrim.xsln.nsg13_lv_nmos xtrim.xslp.nsg13_lv_pmos xtrim.xslc.nsg13_lv_nmos xtrim.xs4hn.nsg13_lv_nmos xtrim.xs4hp.nsg13_lv_pmos xtrim.xs4hc.nsg13_lv_nmos xtrim.xs4ln.nsg13_lv_nmos xtrim.xs4lp.nsg13_lv_pmos xtrim.xs4lc.nsg13_lv_nmos xtrim.xip.nsg13_lv_pmos xtrim.xin.nsg13_lv_nmos )
 set watch = ( outp outn inp xdut.xp.x xdut.xp.xff.g4 xdut.xp.xff.so xdut.xp.vinj xdut.xp.xfb.g3 xdut.xp.xadd.g5 xdut.xp.xadd.s5 )
 

@@ -7,14 +7,15 @@ XRNB ibias nb vss rppd w=0.5u l=58u
 XCNB nb vss cap_cmim w=26u l=26u
 
 * pmos line, units of four 2 um by 0.5 um fingers at 12.5 uA, near weak inversion for a low V_DSsat
-* each replica is fed from a whole number of units, and the M4 replica is cascoded like M4, so DIBL does not
-* move the trimmed current
+* each replica is fed from a whole number of units
 XNP pd nb vss vss sg13_lv_nmos w=4u l=0.5u
 XMP pd pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16
 XRPB pd vbp vss rppd w=0.5u l=58u
 XCPB vbp vdd cap_cmim w=26u l=26u
 
-* input device replica at 1:40, a diode, because a cascoded replica left no room at ff hot 1.14 V
+* input device replica at 1:40
+* the replicas are diodes, because a cascoded replica left no room at ff hot 1.14 V and held the currents
+* no closer over the corners
 XPB1 vbin vbp vdd vdd sg13_lv_pmos w=52u l=0.5u ng=26
 XN1R vbin vbin vss vss sg13_lv_nmos w=5u l=0.13u
 
@@ -34,15 +35,14 @@ XPB3 vcas4 vbpc vdd vdd sg13_lv_pmos w=320u l=0.5u ng=80
 XNB3 vcas4 vcas4 sc4 vss sg13_lv_nmos w=0.4u l=0.13u
 XRB3 sc4 vss vss rppd w=1u l=16.8u
 
-* feed-forward replica and trim, M4 and its cascode at 1:80
-* 18 base quarter-units and 1, 2, 4 code quarter-units, so code 4 gives 6.4 mA in M4 and the codes span
-* 0.82 to 1.14 of it
-XPT vg4 vbp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=36
+* feed-forward replica and trim, M4 at 1:80
+* 22 base quarter-units and 1, 2, 4 code quarter-units, so code 4 gives 6.5 mA in M4 and the codes span
+* 0.85 to 1.12 of it
+XPT vg4 vbp vdd vdd sg13_lv_pmos w=44u l=0.5u ng=44
 XPT0 vg4 g0 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
 XPT1 vg4 g1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4
 XPT2 vg4 g2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8
-XN4CR vg4 vcas4 d4r vss sg13_lv_nmos w=4.9u l=0.13u
-XN4R d4r vg4 vss vss sg13_lv_nmos w=4u l=0.13u
+XN4R vg4 vg4 vss vss sg13_lv_nmos w=4u l=0.13u
 
 * code switches on the unit gates
 XT0 g0 t0 vbp vss sg13_lv_nmos w=1u l=0.13u

@@ -50,71 +50,67 @@ Results
      - ff_cold_wcs
    * - gain_hg
      - at least 14 dB
-     - 13.8 dB
+     - 13.6 dB
      - 13.0 dB
-     - 12.4 dB
+     - 12.3 dB
      - 15.1 dB
    * - gain_step, over every pair of codes
      - 8.5 to 11.5 dB
-     - 9.1 to 10.8 dB
-     - 8.2 to 10.2 dB
-     - 9.1 to 10.6 dB
-     - 8.3 to 10.7 dB
+     - 9.4 to 10.9 dB
+     - 8.8 to 10.1 dB
+     - 9.3 to 10.7 dB
+     - 9.1 to 10.5 dB
    * - s11_hg
      - at most -9 dB
      - -14.4 dB
+     - -11.5 dB
      - -11.4 dB
-     - -11.1 dB
-     - -15.4 dB
+     - -15.5 dB
    * - s11_lg
      - at most -9 dB
-     - -9.7 dB
-     - -9.3 dB
-     - -8.5 dB
-     - -11.7 dB
+     - -9.9 dB
+     - -9.6 dB
+     - -8.8 dB
+     - -12.0 dB
    * - k_hg, k_lg
      - above 1
-     - 2.7, 9.8
-     - 2.7, 10.3
-     - 3.0, 11.8
-     - 2.3, 7.8
+     - 3.0, 10.9
+     - 2.9, 11.2
+     - 3.2, 12.7
+     - 2.5, 8.8
    * - nf_hg, best code
      - at most 4.0 dB
-     - 2.99 dB
-     - 3.79 dB
-     - 4.07 dB
-     - 2.61 dB
-   * - headroom
+     - 2.71 dB
+     - 3.48 dB
+     - 3.74 dB
+     - 2.33 dB
+   * - headroom, codes 4 and 7, both modes
      - at least 50 mV
-     - 46 mV (M4)
-     - -12 mV (M1's replica cascode)
-     - 32 mV (M4)
-     - 52 mV
+     - 70 mV
+     - 36 mV (M1)
+     - 58 mV
+     - 69 mV
    * - fb_stability
      - at least 45 deg
-     - 60 deg
-     - 60 deg
-     - 65 deg
-     - 52 deg
+     - 59 deg
+     - 59 deg
+     - 63 deg
+     - 51 deg
    * - servo_stability
      - at least 45 deg
-     - 73 deg
-     - 77 deg
      - 72 deg
+     - 77 deg
+     - 71 deg
      - 77 deg
 
 Misses
 ------
 
-Every block keeps working at the crossings: both loops keep their margins, the servo stays in regulation and
-the gain step keeps its sense. The misses are listed in `signoff/pending` under `crossings`.
+Every block keeps working at the crossings: both loops keep their margins, the servo stays in regulation,
+the gain step stays inside its window and NF below 4 dB. The misses are listed in `signoff/pending` under
+`crossings`, and gain_hg is listed as a row of its own.
 
-- The cascode drains d1 and d4 are set by a bench-current drop across rppd, so bcs passives lower them by
-  about 25 mV. At ss_hot_bcs M1 and M4 keep 39 and 32 mV, and at ss_cold_bcs M4 keeps 46 mV. Their feeds
-  already use the room left at ss_hot with wcs passives, so a drain bias that follows V_DSsat rather than
-  I times rppd is needed.
-- At ff_hot_low the gate of M1's replica (the M1 V_GS, 0.48 V) no longer covers the replica's M1 and
-  cascode, and the cascode runs 12 mV inside triode.
-- With bcs passives R_L falls, so A, the gain (12.4 dB) and the LG match (-8.5 dB) fall and NF rises to
-  4.07 dB at ss_hot_bcs.
-- The gain step reaches 8.2 dB at ff_hot_low between HG at code 0 and LG at code 7.
+- At ff_hot_low M1 carries 10 % more current than at tt while d1 keeps its level, so M1 keeps 36 mV. d1
+  cannot rise, because the feed of M2's gate line has 59 mV at ss_hot.
+- With bcs passives R_L falls, so A and the LG match fall: S11 in LG is -8.8 dB at ss_hot_bcs.
+- The HG gain at 2.5 GHz misses at three of the four crossings, like at tt and ss_hot (signoff/pending).

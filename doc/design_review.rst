@@ -129,7 +129,7 @@ fault has its failing case in that circuit; the fix column gives what the revisi
        currents fell at ss_hot (I4 -19 %, I5 -27 %).
      - fatal
      - R_O, its switches and the servo's gate taken off out, the bleed moved off x into the cascode's source,
-       M1 and M4 mirrored from cascoded replicas, A raised from 5.9 to 7.3. A constant-gm cell was simulated
+       the injector current set by the servo, A raised from 5.9 to 7.3. A constant-gm cell was simulated
        and dropped (doc/failures.rst). The headroom fixes of R14 widened M4C and the injector again.
      - row gain_hg: 13.6 dB at tt, 12.7 dB at ss_hot, still missed and listed with seven attempts
    * - R11

@@ -104,11 +104,10 @@ Constant-gm bias rejected
 
 A beta-multiplier referenced to rppd (1:4, 8 kohm, L 0.5 um) was simulated against a fixed current into
 the same M4 replica. Its reference gm moved from -19 % (ss_hot) to +21 % (ff_cold) of its tt value, and
-M4's gm from -9 % to +7 %, while a fixed current gave -7 % to +8 % for M4. The locked ss corners take wcs
+M4's gm from -21 % (ss_cold) to +7 %, while a fixed current gave -7 % to +8 % for M4. The locked ss corners take wcs
 resistors, so a gm that follows 1/R_rppd falls exactly where the gain is short. The bias stays a set of
 ratios of the bench current. The current losses of the first circuit at ss_hot (I4 -19 %, I5 -27 %) came
-from rppd-degenerated mirrors and uncascoded replicas, so M1 and M4 now mirror from cascoded replicas
-and the injector current is set by the servo.
+mostly from the rppd-degenerated injector mirror, whose current is now set by the servo.
 
 Gain step from the first steered split
 --------------------------------------
@@ -193,14 +192,14 @@ and a transient from it stayed there. The line's 100 kohm filter resistor was rh
 this solution far outside its voltage range. The three line filters are now rppd of 30 kohm, and the same
 sample converges to the normal point.
 
-M1's replica at ff hot
-----------------------
+Cascoded replicas at ff hot
+---------------------------
 
-M1 first mirrored from a replica cascoded like M1, so the replica's M1 saw M1's drain voltage. At ff, 90 C
-and 1.14 V its gate (0.48 V) no longer covered both replica devices, and the replica's cascode ran 4 mV
-inside triode. The cascoded replica held I1 within -9 % to +7 % of tt over the corners and a diode
-replica within -11 % to +8 %, so M1 now mirrors from a diode at 6.5 units, and the cascoded replica remains
-for M4 only, whose trim sets the cancelling ratio.
+M1 and M4 first mirrored from replicas cascoded like them, so each replica saw its device's drain voltage.
+At ff, 90 C and 1.14 V the replica's gate (0.48 V for M1) no longer covered both replica devices, and the
+replica cascodes kept -4 mV (M1) and 6 mV (M4) against the row's 50 mV. Over the four corners the cascoded replicas held
+I1 within -9 % to +7 % and I4 within -9 % to +10 % of tt, and diode replicas within -11 % to +8 % and -11 %
+to +11 %, so both now mirror from diodes with more units (6.5 for M1, 22 base quarter-units for M4).
 
 Power at code 7
 ---------------

@@ -34,7 +34,7 @@ at the output, where M1's noise cancels when gm4 / gm5 = (2 + b A) / b.
 | lna_fb | cells/lna_fb.sp | C_3 and follower M3 with its sinks (a second one in LG), R_F with its LG short, C_F, rhigh bias of the input |
 | lna_ff | cells/lna_ff.sp | C_G, M4 with cascode M4C as 6 kept and 23 steered units, the output level servo, the injector units with their LG switch |
 | lna_add | cells/lna_add.sp | C_A, follower M5 with its own sink, C_c from its source to out |
-| lna_trim | cells/lna_trim.sp | reference diode, PMOS lines, M1's diode replica, M4's cascoded replica with the 3-bit trim, cascode and bleed gate lines, the mode lines, the output level divider, the `hg` inverter |
+| lna_trim | cells/lna_trim.sp | reference diode, PMOS lines, diode replicas of M1 and M4 with the 3-bit trim in M4's, cascode and bleed gate lines, the mode lines, the output level divider, the `hg` inverter |
 | lna_half, lna | cells/lna_half.sp, cells/lna.sp | one half from the five blocks, and the pair, which joins each half's feedback return `fb` to its input and its servo input `sense` to its output |
 
 In LG the 23 steered units of both cascodes pass their current to dump loads and the matching injector units
