@@ -14,7 +14,7 @@ XSS2 e3 hgb vss vss sg13_lv_nmos w=60u l=0.13u ng=12
 
 * feedback resistor, first part shorted in lg
 XRF1 s3 f1 vss rppd w=4u l=2.1u
-XRF2 f1 f2 vss rppd w=8u l=0.4u
+XRF2 f1 f2 vss rppd w=10u l=0.5u
 XSF s3 hgb f1 vss sg13_lv_nmos w=100u l=0.13u ng=20
 
 * feedback coupling, top plates on the input

@@ -25,26 +25,26 @@ Findings on the plan
      - serious
      - R_F = R_s (1 + b A) - 1/(gm3 + gmb3) in each mode, with A near 3 and a second M3 sink in LG, and only
        part of R_F switched. C_F is 10 pF.
-     - rows s11_hg and s11_lg, and zin_hg_ohm and zin_lg_ohm of the sp bench: -13.4 dB, -10.3 dB, 48.0 and
-       41.9 ohm; the worst corner is ss_hot, -10.3 and -9.4 dB
+     - rows s11_hg and s11_lg, and zin_hg_ohm and zin_lg_ohm of the sp bench: -13.6 dB, -10.4 dB, 47.8 and
+       41.3 ohm; the worst corner is ss_hot, -10.5 and -9.5 dB
    * - R2
      - HG, ss_hot, 2.5 GHz. C_G was sized without M4's Miller capacitance, so M4's gate saw 0.78 of the input.
      - serious
      - M4 is cascoded and C_G is 10.8 pF, so the gate sees 0.93 of the input.
-     - rows gain_hg and main (ac and tran benches): 13.6 dB and 15.9 dB; at ss_hot, the failing case,
+     - rows gain_hg and main (ac and tran benches): 13.7 dB and 15.8 dB; at ss_hot, the failing case,
        gain_hg is 12.7 dB and main 15.2 dB; gain_hg is still missed and listed (R10)
    * - R3
      - HG, 2.5 GHz. gm4 of 75 mS made the input capacitance 0.84 pF or more.
      - serious
      - M4 is 320 um at 6.4 mA with a cascode, and the input capacitance is printed per mode.
-     - cin_hg_ff and cin_lg_ff of the sp bench at 1.5 GHz: 144 to 177 fF in HG and about 800 fF in LG,
+     - cin_hg_ff and cin_lg_ff of the sp bench at 1.5 GHz: 141 to 169 fF in HG and about 800 fF in LG,
        besides the 150 fF pad (the feedback loop cancels more of it in HG); rows s11_hg and s11_lg
    * - R4
      - HG, ss_hot, band edges. The noise budget left out the injector, M3's sink and the bias resistors.
      - serious
      - rhigh bias resistors of 40 kohm and more, rppd-degenerated injector fingers, spare current to M4.
      - the noise bench prints each device's share at 1.5 GHz: the source 52 %, M4 16 %, the upper part of R_F
-       5 %, the switched injector units and their resistor 8.6 % (both halves); row nf_hg: 2.98 dB, and 3.29 dB
+       5 %, the switched injector units and their resistor 8.6 % (both halves); row nf_hg: 3.00 dB, and 3.32 dB
        at ss_hot, the failing case
    * - R5
      - Both modes, ss_cold. M3 and M5 DC-coupled to x put their sinks and M4 in triode.
@@ -58,15 +58,15 @@ Findings on the plan
      - fatal
      - R_F's NMOS switch sits at M3's source (0.4 V). The R_L and R_O switches of the first circuit were
        replaced by current steering in both cascodes (R11), which switches bias lines only.
-     - rows gain_step, s11_lg and iip3_lg: 9.0 to 10.8 dB over every pair of codes, -10.3 dB, 5.5 dBm; at
-       ss_cold, the failing case, 9.4 to 11.1 dB, -10.9 dB and 4.5 dBm
+     - rows gain_step, s11_lg and iip3_lg: 9.2 to 10.7 dB over every pair of codes, -10.4 dB, 6.0 dBm; at
+       ss_cold, the failing case, 9.6 to 11.0 dB, -11.1 dB and 4.9 dBm
    * - R7
      - HG, 10 mismatch samples. I5 was a small difference of two large mirrored currents.
      - fatal
      - A servo holds out at its reference. In the revision M5 has a sink of its own, so I5 is a mirrored
        current, and the servo drives the injector (R14).
      - I5 of each half from the op bench: 0.62 mA in both; row servo_stability: 74 degrees; row
-       nf_hg_mismatch: 3.02 dB in the worst of 10 samples
+       nf_hg_mismatch: 3.05 dB in the worst of 10 samples
    * - R8
      - sp bench. ngspice ports are part of the DC circuit and pulled the inputs to ground.
      - fatal
@@ -99,8 +99,8 @@ Cases from the second review
      - The ac bench bounds the least HG gain over every code and the gain step over every pair of codes (the
        highest HG code against the lowest LG code and the reverse). The sp and iip3 benches run codes 0, 4
        and 7 in each mode and each row takes the worst of the three.
-     - row gain_step: 9.0 to 10.8 dB and row gain_hg: 13.6 dB over every code; rows s11_hg, s11_lg,
-       k_hg, k_lg and iip3_lg over codes 0, 4 and 7: -13.4 dB, -10.3 dB, 2.80, 10.4 and 5.5 dBm
+     - row gain_step: 9.2 to 10.7 dB and row gain_hg: 13.7 dB over every code; rows s11_hg, s11_lg,
+       k_hg, k_lg and iip3_lg over codes 0, 4 and 7: -13.6 dB, -10.4 dB, 2.84, 10.6 and 6.0 dBm
    * - C2
      - The drawn pair is never checked. A missing strap across the mirror axis (R_O, ibias) passes every row
        because the benches join the halves by name.
@@ -131,25 +131,25 @@ fault has its failing case in that circuit; the fix column gives what the revisi
      - R_O, its switches and the servo's gate taken off out, the bleed moved off x into the cascode's source,
        the injector current set by the servo, A raised from 5.9 to 7.3. A constant-gm cell was simulated
        and dropped (doc/failures.rst). The headroom fixes of R14 widened M4C and the injector again.
-     - row gain_hg: 13.6 dB at tt, 12.7 dB at ss_hot, still missed and listed with seven attempts
+     - row gain_hg: 13.7 dB at tt, 12.7 dB at ss_hot, still missed and listed with seven attempts
    * - R11
      - LG, ss_cold and ff_cold: step 7.6 and 12.5 dB, set by the R_O switches' gate drive at out's level.
      - fatal
      - Current steering in both cascodes: 6 of 29 units kept, 23 passed to dump loads in LG, the matching
        injector units switched off. Only bias lines are switched.
-     - row gain_step: 8.8 to 11.1 dB over every corner and pair of codes; own row gain_step_mismatch:
-       8.8 to 11.0 dB in 10 samples
+     - row gain_step: 9.0 to 11.0 dB over every corner and pair of codes; own row gain_step_mismatch:
+       9.1 to 10.9 dB in 10 samples
    * - R12
      - HG, ss_hot: S11 -8.8 dB, Z_in 58 ohm; C_F's bottom plate on in.
      - serious
      - Every MIM's top plate on in, x or out, the capacitors as repeated 30 x 30 um units, M4 narrowed from
        400 to 320 um, R_F retuned for A = 7.3.
-     - rows s11_hg and s11_lg: -10.3 and -9.4 dB at ss_hot
+     - rows s11_hg and s11_lg: -10.5 and -9.5 dB at ss_hot
    * - R13
      - HG, tt: NF moved 0.07 dB over the codes and the best code was 7.
      - serious
-     - The trim now sets M4's current directly (18 base and 1, 2, 4 code quarter-units of its replica), so a
-       code moves I4 from 0.82 to 1.14 of its code-4 value, I5 was raised from 0.42 to 0.62 mA toward the
+     - The trim now sets M4's current directly (22 base and 1, 2, 4 code quarter-units of its replica), so a
+       code moves I4 from 0.85 to 1.12 of its code-4 value, I5 was raised from 0.42 to 0.62 mA toward the
        balance, and the noise bench prints NF per code.
      - own rows trim_centre and trim_centre_mismatch: the best code is still 7, because M4's own noise
        outweighs the balance inside the range; missed and listed with the analysis
@@ -159,7 +159,7 @@ fault has its failing case in that circuit; the fix column gives what the revisi
      - M5's source keeps its own level and sink (I5 0.58 to 0.65 mA over the corners); out's reference is
        half the supply, the injector's headroom; the cascode gate feeds come from a deep weak-inversion line;
        the op bench lists every device that carries signal or bias current, in both modes at codes 4 and 7.
-     - row headroom: 50.5 mV at ff_cold, 52 mV at ss_hot, 63 mV at tt
+     - row headroom: 52 mV at ss_hot, 55 mV at ff_cold, 63 mV at tt
    * - R15
      - Layout: C_G and C_F larger than the kit's 5625 um2 per MIM and Magic's 30 um clamp.
      - fatal (at drawing)
@@ -170,14 +170,14 @@ fault has its failing case in that circuit; the fix column gives what the revisi
      - serious
      - The feedback return `fb` and the servo input `sense` are pins of lna_half, joined in lna, and the loop
        bench instantiates lna_half with its probes in those breaks.
-     - rows fb_stability and servo_stability: 52.7 and 71.5 deg worst; op and power still read device
+     - rows fb_stability and servo_stability: 52.5 and 71.7 deg worst; op and power still read device
        probes and are listed (op_nets)
    * - R17
      - CI: the two-tone bench ran 6 transients of 120 ns per corner.
      - serious
      - Each transient keeps one coherent 50 ns window after 20 ns of settling (0.05 dB from a 110 ns settle).
        The codes stay in one bench, because a locked row reads one bench.
-     - row iip3_lg: 4.5 dBm worst (ss_cold); the CI time of the full run
+     - row iip3_lg: 4.9 dBm worst (ss_cold); the CI time of the full run
 
 Review of the revised plan
 --------------------------
@@ -203,12 +203,12 @@ constant-gm cell, cascoded replicas) worked these cases through it with single-d
      - HG, ss_hot: input capacitance 1.26 pF before feedback, not 0.8 pF, so S11 had no margin.
      - serious
      - M4 narrowed to 320 um, R_F retuned.
-     - rows s11_hg and s11_lg: -10.3 and -9.4 dB at ss_hot
+     - rows s11_hg and s11_lg: -10.5 and -9.5 dB at ss_hot
    * - V3
      - LG, ss_hot: gm3 does not double with its current, so Z_in in LG was 57 to 63 ohm.
      - serious
      - The second sink carries 1 mA and the LG part of R_F is 22 ohm.
-     - row s11_lg: zin_lg_ohm 41.9 ohm at tt
+     - row s11_lg: zin_lg_ohm 41.3 ohm at tt
    * - V4
      - The constant-gm cell does not hold the match or the cancelling ratio, because both follow rppd against
        the fixed source.
@@ -249,7 +249,7 @@ cases through a reduced half-circuit of its own with the kit's devices. Its abso
      - fatal
      - Not reproduced on the full schematic, whose LG keeps more gain through the conductances that the
        switched units leave; the split was set on the full schematic to 6 of 29 units.
-     - rows gain_step and gain_step_mismatch: 8.8 to 11.1 dB over the corners, codes and samples
+     - rows gain_step and gain_step_mismatch: 9.0 to 11.0 dB over the corners, codes and samples
    * - W3
      - A source with a DC path to ground pulls `in` to 0.6 mV, because the input is biased through 40 kohm.
      - serious
@@ -267,13 +267,13 @@ cases through a reduced half-circuit of its own with the kit's devices. Its abso
      - HG, ss 90 C bcs crossing: NF 4.17 dB in the reduced half-circuit.
      - serious
      - The same I5 change.
-     - doc/crossings.rst: 3.71 dB at ss_hot_bcs
+     - doc/crossings.rst: 3.74 dB at ss_hot_bcs
    * - W6
      - The cascode drains follow bench current times rppd, so M4 keeps 19 to 41 mV at ff_cold, code 7 and
        at ss 90 C bcs.
      - minor
      - d4 comes from a denser diode with a smaller rppd drop, and the op bench holds codes 4 and 7.
-     - row headroom: 50.5 mV worst (ff_cold); doc/crossings.rst
+     - row headroom: 52 mV worst (ss_hot); doc/crossings.rst
    * - W7
      - LG, ss corners, code 7: the M4C dump node sags to 0.41 V, so the kept units carry 24 % instead of 20 %.
      - minor

@@ -117,7 +117,7 @@ corner within 0.4 dB. The units that are off in LG take their output conductance
 injector's conductance falls with its current, so LG keeps more gain than the ratio. At first the LG units
 also drained to vdd and carried 25 % more than their share through DIBL, which the dump loads removed. The
 ratio was set to 4 of 20 units, which gave 9.7 dB at mid-code. Raising I5 from 0.42 to 0.62 mA and M1's
-diode replica moved the step, and 6 of 29 units centre it between 8.8 and 11.1 dB over the corners, every
+diode replicas moved the step, and 6 of 29 units centre it between 9.0 and 11.0 dB over the corners, every
 pair of codes and the mismatch samples at tt.
 
 Bleed on x in LG
@@ -180,8 +180,8 @@ Headroom at code 7
 The op bench first ran at code 4 only. At code 7, which the trim picks, M4 carries 14 % more current: its
 replica's cascode fell to 34 mV at ff_cold and the servo's output device to 0 mV at ss_hot, because the
 injector's gate reached 0.2 V. The bench now holds both modes at codes 4 and 7. The injector was widened
-by 10 %, M4's replica cascode and M4C were widened, and the drop that sets d4 was trimmed, which gives
-50.5 mV at ff_cold and 52 mV at ss_hot.
+by 10 %, M4's replica cascode and M4C were widened, and the drop that sets d4 was trimmed, which, with the diode replicas that came later, gives
+52 mV at ss_hot and 55 mV at ff_cold.
 
 False operating point of the bias line
 --------------------------------------
@@ -206,7 +206,8 @@ Power at code 7
 
 The first revision drew 30.02 mW at tt in HG at code 7. M3's sink was cut from 1.0 to 0.8 mA, I5 from 0.45
 to 0.4 mA, and M4's replica from 1:40 to 1:80, which gave 29.3 mW. I5 was later raised to 0.6 mA for the
-noise (below), and the pair draws 29.4 mW at code 7.
+noise (below). With M4's diode replica the codes span 0.85 to 1.12 of the code-4 current, and the pair draws
+28.6 mW at code 7.
 
 Noise of the injector
 ---------------------
@@ -214,7 +215,7 @@ Noise of the injector
 With 12 ohm of degeneration the injector and its resistor made 15 % of the output noise and NF rose from
 2.70 dB (first circuit) to 3.41 dB. With 22 ohm (0.14 V) it made 12 % and NF was 3.30 dB. More
 degeneration needs more gate drive than the servo has at ss_hot. Raising I5 from 0.42 to 0.62 mA brought
-gm4/gm5 nearer the cancelling balance and NF to 2.97 dB (3.28 dB at ss_hot), with the injector at 11 %.
+gm4/gm5 nearer the cancelling balance and NF to 3.00 dB (3.32 dB at ss_hot), with the injector at 9 %.
 
 Band-edge gain, second series
 -----------------------------
@@ -239,7 +240,7 @@ Row gain_hg on the revised circuit, least over 0.8 to 2.5 GHz and every code:
    * - 7
      - M4 from 400 to 320 um for S11, M4C and the injector widened for headroom at ss_hot and at code 7,
        capacitors on the injector gates, I5 raised to 0.62 mA
-     - 13.6 dB
+     - 13.7 dB
      - 12.7 dB
 
 The row is not met. The out node carries about 660 fF (mixer 200, M4C units 160, injector 180, adder branch
@@ -250,10 +251,12 @@ headroom. It stays in signoff/pending with its best figure.
 Trim optimum at the end of the range
 ------------------------------------
 
-NF falls monotonically with the code at every corner (3.39 to 3.30 dB at tt, best code 7), so row
-trim_centre is missed. The code moves gm4 from 0.82 to 1.14 of its code-4 value. M4 makes 18 % of the
-output noise at mid-code and its share falls as 1/gm4, about 0.3 % of the output noise per code step, while
-M1, whose cancellation the code balances, is not among the ten largest contributors (each of those is above
-2 %). The slope of M4's own noise therefore outweighs the cancelling balance inside the range, and the
-lowest NF lies at the highest gm4 that the range reaches. Widening the range upward costs power at code 7,
-which is 29.3 mW against the 30 mW row. The row stays in signoff/pending with this analysis.
+NF falls monotonically with the code at every corner (best code 7), so row trim_centre is missed. It did
+with I5 at 0.42 mA (3.39 to 3.30 dB at tt) and still does at 0.62 mA (3.05 to 3.00 dB). The code moves I4
+from 0.85 to 1.12 of its code-4 value. M4 makes 16 % of the output noise at mid-code and its share falls as
+1/gm4, while M1, whose cancellation the code balances, is not among the ten largest contributors (each of
+those is above 1.9 %). A test current injected at d1 was cancelled best near 0.65 of the code-4 current
+with I5 at 0.42 mA, below the range. The slope of M4's own noise outweighs the cancelling balance inside
+the range, and the lowest NF lies at the highest gm4 that the range reaches. Widening the range upward
+costs power at code 7, which is 28.6 mW against the 30 mW row. The row stays in signoff/pending with this
+analysis.

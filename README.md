@@ -39,7 +39,7 @@ at the output, where M1's noise cancels when gm4 / gm5 = (2 + b A) / b.
 
 In LG the 23 steered units of both cascodes pass their current to dump loads and the matching injector units
 are switched off, so both paths carry 6/29 of their HG signal. Only bias lines are switched. The step is a
-ratio of unit counts, and it holds between 8.8 and 11.1 dB over the corners of CI, every pair of codes and
+ratio of unit counts, and it holds between 9.0 and 11.0 dB over the corners of CI, every pair of codes and
 the mismatch samples.
 
 ## Pins
@@ -65,31 +65,31 @@ each bench runs.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
-| gain_hg: HG gain, pins to mixer load, least over 0.8 to 2.5 GHz and every code | at least 14 dB | 13.6 dB | 12.7 dB, ss_hot | ss_cold and ff_cold only |
-| gain_step: step between modes at 1.5 GHz, over every pair of codes | 8.5 to 11.5 dB | 9.0 to 10.8 dB | 8.8 dB ff_cold, 11.1 dB ss_cold | yes |
-| gain_step_mismatch (own row): the same in 10 fixed-seed samples at tt | 8.5 to 11.5 dB | 8.8 to 11.0 dB | | yes |
-| s11_hg: HG input reflection, mixer load, codes 0, 4, 7 | at most -9 dB | -13.4 dB | -10.3 dB, ss_hot | yes |
-| s11_lg: LG input reflection | at most -9 dB | -10.3 dB | -9.4 dB, ss_hot | yes |
-| nf_hg: HG noise figure, best code, worst over the band | at most 4.0 dB | 2.98 dB | 3.29 dB, ss_hot | yes |
-| nf_hg_mismatch: the same in 10 fixed-seed samples at tt | at most 4.0 dB | 2.96 to 3.02 dB | | yes |
-| iip3_lg: LG IIP3, codes 0, 4, 7 | at least -8 dBm | 5.5 dBm | 4.5 dBm, ss_cold | yes |
-| k_hg, k_lg: least Rollett K, 10 MHz to 10 GHz | above 1 | 2.80, 10.4 | 2.64 ss_cold, 9.53 ff_cold | yes |
-| power_hg: supply power, HG, worse of mid-code and code 7 | at most 30 mW | 29.4 mW | (tt only) | yes |
-| main_tt, main: 1.5 GHz tone gain after the supply ramp | at least 14 dB | 15.9 dB | 15.2 dB, ss_hot | yes |
+| gain_hg: HG gain, pins to mixer load, least over 0.8 to 2.5 GHz and every code | at least 14 dB | 13.7 dB | 12.7 dB, ss_hot | ss_cold and ff_cold only |
+| gain_step: step between modes at 1.5 GHz, over every pair of codes | 8.5 to 11.5 dB | 9.2 to 10.7 dB | 9.0 dB ff_cold, 11.0 dB ss_cold | yes |
+| gain_step_mismatch (own row): the same in 10 fixed-seed samples at tt | 8.5 to 11.5 dB | 9.1 to 10.9 dB | | yes |
+| s11_hg: HG input reflection, mixer load, codes 0, 4, 7 | at most -9 dB | -13.6 dB | -10.5 dB, ss_hot | yes |
+| s11_lg: LG input reflection | at most -9 dB | -10.4 dB | -9.5 dB, ss_hot | yes |
+| nf_hg: HG noise figure, best code, worst over the band | at most 4.0 dB | 3.00 dB | 3.32 dB, ss_hot | yes |
+| nf_hg_mismatch: the same in 10 fixed-seed samples at tt | at most 4.0 dB | 2.98 to 3.05 dB | | yes |
+| iip3_lg: LG IIP3, codes 0, 4, 7 | at least -8 dBm | 6.0 dBm | 4.9 dBm, ss_cold | yes |
+| k_hg, k_lg: least Rollett K, 10 MHz to 10 GHz | above 1 | 2.84, 10.6 | 2.68 ss_cold, 9.67 ff_cold | yes |
+| power_hg: supply power, HG, worse of mid-code and code 7 | at most 30 mW | 28.6 mW | (tt only) | yes |
+| main_tt, main: 1.5 GHz tone gain after the supply ramp | at least 14 dB | 15.8 dB | 15.2 dB, ss_hot | yes |
 | fb_stability: feedback loop phase margin, input open | at least 45 deg | 57 deg | 53 deg, ss_cold | yes |
 | servo_stability: servo phase margin, both modes, codes 0 and 7 | at least 45 deg | 74 deg | 72 deg, ff_cold | yes |
-| headroom (own row): least V_DS - V_DSsat of every device with signal or bias current, codes 4 and 7, both modes | at least 50 mV | 63 mV | 50.5 mV, ff_cold | yes |
+| headroom (own row): least V_DS - V_DSsat of every device with signal or bias current, codes 4 and 7, both modes | at least 50 mV | 63 mV | 52 mV, ss_hot | yes |
 | trim_centre, trim_centre_mismatch (own rows): best-NF code neither 0 nor 7 | 1 to 6 | 7 | 7 at every corner and sample | no |
 | model_hg, model_lg: model against transistors at 1.5 GHz | at most 0.5 dB | not built | | no |
-| stretch: nf_hg at tt, iip3_lg at tt | 3.0 dB, -3 dBm | 2.98 dB, 5.5 dBm | | yes |
+| stretch: nf_hg at tt, iip3_lg at tt | 3.0 dB, -3 dBm | 3.00 dB (missed by 0.003 dB), 6.0 dBm | | iip3 only |
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`. The crossings
 outside CI are recorded in doc/crossings.rst.
 
-Other figures of the same run, at tt: supply current 22.8 mA (27.3 mW) at code 4, out's DC level 0.61 V (0.56 V at
-ss_cold), I5 0.62 mA per half, input resistance and extra capacitance at 1.5 GHz 48 ohm and 144 to 177 fF in
-HG, 42 ohm and 800 fF in LG (besides the 150 fF pad), and every bias node within 1 mV of its final level
-18 us after the supply ramp starts (29 us at ss_cold).
+Other figures of the same run, at tt: supply current 22.4 mA (26.9 mW) at code 4, out's DC level 0.61 V (0.56 V at
+ss_cold), I5 0.62 mA per half, input resistance and extra capacitance at 1.5 GHz 48 ohm and 141 to 169 fF in
+HG, 41 ohm and 800 fF in LG (besides the 150 fF pad), and every bias node within 1 mV of its final level
+18 us after the supply ramp starts (28 us at ss_cold).
 
 ## Use
 
