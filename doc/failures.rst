@@ -255,8 +255,8 @@ NF falls monotonically with the code at every corner (best code 7), so row trim_
 with I5 at 0.42 mA (3.39 to 3.30 dB at tt) and still does at 0.62 mA (3.05 to 3.00 dB). The code moves I4
 from 0.85 to 1.12 of its code-4 value. M4 makes 16 % of the output noise at mid-code and its share falls as
 1/gm4, while M1, whose cancellation the code balances, is not among the ten largest contributors (each of
-those is above 1.9 %). A test current injected at d1 was cancelled best near 0.65 of the code-4 current
-with I5 at 0.42 mA, below the range. The slope of M4's own noise outweighs the cancelling balance inside
+those is above 1.9 %). In the reduced half-circuit of the second review (W4), a test current injected at d1
+was cancelled best near 0.65 of the code-4 current with I5 at 0.42 mA, below the range. The slope of M4's own noise outweighs the cancelling balance inside
 the range, and the lowest NF lies at the highest gm4 that the range reaches. Widening the range upward
 costs power at code 7, which is 28.6 mW against the 30 mW row. The row stays in signoff/pending with this
 analysis.
