@@ -37,19 +37,21 @@ $(VENV)/requirements.txt: requirements.txt
 pytest: setup
 	$(IN_VENV) python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@test -n "$(SIGNOFF_CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@failed=0; for config in $(SIGNOFF_CONFIGS); do \
 	  $(IN_VENV) signoff run $$config || failed=1; \
 	done; exit $$failed
 
 # drawn pair: Magic draws the half and mirrors it, then the resistor layers Magic leaves out are added
+# signoff/lna_pair.toml reads both, so the signoff target builds them first
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout
 LAYOUT_CELLS := $(patsubst cells/%,$(LAYOUT)/cells/%,$(wildcard cells/*.sp))
 LAYOUT_PNG := doc/lna_layout.png
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout layout-png layout-caps
+.PHONY: layout layout-png layout-caps drawn
 
 layout: $(LAYOUT)/lna.gds $(LAYOUT)/lna_half.gds $(LAYOUT_CELLS)
 
@@ -76,5 +78,12 @@ layout-png: $(LAYOUT)/lna.gds
 
 # extracted capacitance of the signal nets, from the netlist that signoff extracts
 layout-caps: layout
-	signoff extract layout/lna_pair.toml lna
+	signoff extract signoff/lna_pair.toml lna
 	python3 layout/net_caps.py build/extracted/lna.spice
+
+# the binding benches on the extracted pair at tt, each bench's table even where one fails
+drawn: setup layout
+	@failed=0; for bench in ac sp noise; do \
+	  $(IN_VENV) signoff sim layout/lna_drawn.toml $$bench --corner tt --samples 0 || failed=1; \
+	  cat build/signoff/lna_drawn.sim.$$bench/spec/table.md || failed=1; echo; \
+	done; exit $$failed

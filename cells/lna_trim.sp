@@ -28,6 +28,8 @@ XRPC pc vbpc vss rppd w=0.5u l=58u
 XCPC vbpc vdd cap_cmim w=20u l=20u
 
 * cascode gates
+* each diode runs denser than its cascode over a small rppd drop, so d1 and d4 rise with V_DSsat when hot
+* instead of following the rppd corner alone
 XPB2 vcas vbpc vdd vdd sg13_lv_pmos w=320u l=0.5u ng=80
 XNB2 vcas vcas sc vss sg13_lv_nmos w=0.4u l=0.13u
 XRB2 sc vss vss rppd w=1u l=16u

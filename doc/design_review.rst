@@ -106,8 +106,10 @@ Cases from the second review
        because the benches join the halves by name.
      - serious
      - The pair is drawn by mirroring the half, and it gets a configuration of kind analog of its own with
-       DRC, LVS and extraction, on whose extracted netlist the binding rows run.
-     - not signed off yet, listed as pending (layout)
+       DRC, LVS and extraction, on whose extracted netlist the binding rows are to run.
+     - signoff/lna_pair.toml: DRC clean, LVS match; the planted fault ibias_strap_missing (the ibias strap
+       across the axis left out) fails LVS; the binding rows are not on the extracted pair yet (layout,
+       listed)
 
 Review of the first built circuit
 ---------------------------------
@@ -163,8 +165,9 @@ fault has its failing case in that circuit; the fix column gives what the revisi
    * - R15
      - Layout: C_G and C_F larger than the kit's 5625 um2 per MIM and Magic's 30 um clamp.
      - fatal (at drawing)
-     - Every capacitor over 30 x 30 um is a set of repeated 30 x 30 um instances in the schematic.
-     - the layout's DRC and LVS (listed as pending until the pair is signed off)
+     - Every capacitor over 30 x 30 um is a set of repeated 30 x 30 um instances in the schematic and in the
+       layout.
+     - signoff/lna_pair.toml: DRC clean, LVS match
    * - R16
      - The loop bench rebuilt the half by hand; op and power read @-device probes.
      - serious

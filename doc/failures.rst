@@ -242,11 +242,27 @@ Row gain_hg on the revised circuit, least over 0.8 to 2.5 GHz and every code:
        capacitors on the injector gates, I5 raised to 0.62 mA
      - 13.7 dB
      - 12.7 dB
+   * - 8
+     - a PMOS bleed of a third of I4 into d4, so M4C and the injector carry two thirds and shrink by a third
+       (a scratch copy of the cells, not committed)
+     - 14.3 dB
+     - 13.4 dB
 
 The row is not met. The out node carries about 660 fF (mixer 200, M4C units 160, injector 180, adder branch
 90, wire 30) against about 15 mS, which puts its pole near 3.6 GHz, and the widths of M4C and the injector
 are set by headroom at 1.14 V. Any gain bought at out costs S11 (M4's width), power (the 30 mW row) or
-headroom. It stays in signoff/pending with its best figure.
+headroom. Attempt 8 took 140 fF off out but moved the step to 10.2 to 11.9 dB and left M4 44 mV at ff_cold,
+so it needs a new split and bias before it can be adopted. The row stays in signoff/pending with its best
+committed figure.
+
+Drawn pair
+----------
+
+The first drawing could not hold R_F's LG part at 0.4 um, below rppd's least length of 0.5 um (rule
+Rppd.a); it is now 10 x 0.5 um (20 ohm). On the extracted pair the signal nets carry 95 to 254 fF against
+10 to 40 fF of estimated wire load, about 100 fF of it on in from the MIM instances themselves, and the
+least HG gain falls from 13.7 to 11.2 dB and S11 to -5.9 dB at tt (doc/layout.rst). The binding rows stay
+on the schematic until a floorplan that keeps in, x and out short is drawn.
 
 Trim optimum at the end of the range
 ------------------------------------

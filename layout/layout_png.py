@@ -1,0 +1,13 @@
+import pya
+
+# variables from the command line: gds, png, layers
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(layers)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+view.save_image(png, 800, 930)
+print(f"{png} written")

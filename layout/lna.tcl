@@ -1,0 +1,102 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna.tcl
+
+source [file join [file dirname [info script]] lna_half.tcl]
+
+# nets strapped across the axis, and each half's pins joined in the pair
+set shared {vdd vss ibias hg t2 t1 t0}
+set joined {{in fb} {out sense}}
+set pins {{in inp inn} {out outp outn}}
+set split 4.0
+set pitch 1.6
+
+load lna
+box values 0 0 0 0
+getcell lna_half
+identify Xp
+lassign [bbox Xp] x0 y0 x1 y1
+set axis [expr {$x1 + $split / 2}]
+
+# half coordinates to the pair's
+set shift [expr {$x0 - [lindex $half_box 0]}]
+dict for {net range} $half_trunks {
+    lassign $range t0 t1
+    dict set half_trunks $net [list [expr {$t0 + $shift}] [expr {$t1 + $shift}]]
+}
+
+box values [snap [expr {$x1 + $split}]]um [snap $y0]um [snap [expr {$x1 + $split}]]um [snap $y0]um
+getcell lna_half
+identify Xn
+sideways
+move_to Xn [expr {$x1 + $split}] $y0
+
+proc mirror {x} {
+    return [expr {2 * $::axis - $x}]
+}
+
+# straps below the halves on metal3, each reached by metal4 from the trunks
+set y [expr {$y0 - 1.0}]
+set straps {}
+foreach net $shared {
+    set tw [expr {[lsearch $wide $net] >= 0 ? 6.0 : 0.5}]
+    dict set straps $net [list [expr {$y - $tw}] $y]
+    set y [expr {$y - $tw - $pitch / 2}]
+}
+foreach pair $joined {
+    dict set straps $pair [list [expr {$y - 0.5}] $y]
+    set y [expr {$y - 0.5 - $pitch / 2}]
+}
+set bottom [expr {$y - 1.0}]
+
+proc reach {t0 t1 s0 s1} {
+    rect m4 $t0 $s0 $t1 0
+    rect via3 $t0 $s0 $t1 $s1
+}
+
+foreach net $shared {
+    lassign [dict get $straps $net] s0 s1
+    lassign [dict get $half_trunks $net] t0 t1
+    reach $t0 $t1 $s0 $s1
+    reach [mirror $t1] [mirror $t0] $s0 $s1
+    rect m3 $t0 $s0 [mirror $t0] $s1
+}
+foreach pair $joined {
+    lassign [dict get $straps $pair] s0 s1
+    set xs {}
+    foreach net $pair {
+        lassign [dict get $half_trunks $net] t0 t1
+        reach $t0 $t1 $s0 $s1
+        reach [mirror $t1] [mirror $t0] $s0 $s1
+        lappend xs $t0 $t1
+    }
+    set a [tcl::mathfunc::min {*}$xs]
+    set b [tcl::mathfunc::max {*}$xs]
+    rect m3 $a $s0 $b $s1
+    rect m3 [mirror $b] $s0 [mirror $a] $s1
+}
+
+# pins on the trunks at the bottom edge
+proc pin {name t0 t1 index} {
+    rect m4 $t0 $::bottom $t1 0
+    box values [snap $t0]um [snap $::bottom]um [snap $t1]um [snap [expr {$::bottom + 1.0}]]um
+    label $name c m4
+    port make $index
+}
+set index 0
+foreach name {vdd vss} {
+    lassign [dict get $half_trunks $name] t0 t1
+    pin $name $t0 $t1 [incr index]
+}
+foreach item $pins {
+    lassign $item net p n
+    lassign [dict get $half_trunks $net] t0 t1
+    pin $p $t0 $t1 [incr index]
+    pin $n [mirror $t1] [mirror $t0] [incr index]
+}
+foreach name {ibias hg t2 t1 t0} {
+    lassign [dict get $half_trunks $name] t0 t1
+    pin $name $t0 $t1 [incr index]
+}
+
+select top cell
+puts "lna size [box values]"
+gds write lna.gds

@@ -1,0 +1,39 @@
+import re
+import sys
+from collections import defaultdict
+
+# signal nets of each half, as Magic names them in the flat netlist of the pair
+NETS = {
+    "in": ("inp", "inn"),
+    "x": ("xp_x", "xn_x"),
+    "out": ("outp", "outn"),
+    "M3 gate (g3)": ("xp_xfb_g3", "xn_xfb_g3"),
+    "M5 gate (g5)": ("xp_xadd_g5", "xn_xadd_g5"),
+}
+SUPPLIES = ("vss", "vdd")
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+total = defaultdict(float)
+grounded = defaultdict(float)
+for line in open(sys.argv[1]):
+    fields = line.split()
+    if len(fields) < 4 or not re.fullmatch(r"C\w*", fields[0], re.I):
+        continue
+    value = fields[3].lower()
+    farads = float(value[:-1]) * SCALE[value[-1]] if value[-1] in SCALE else float(value)
+    first, second = fields[1:3]
+    for net, other in ((first, second), (second, first)):
+        total[net] += farads
+        if other in SUPPLIES:
+            grounded[net] += farads
+
+missing = [net for pair in NETS.values() for net in pair if net not in total]
+if missing:
+    sys.exit(f"no extracted capacitance on {', '.join(missing)}")
+
+# beside each 30 x 30 um MIM device, Magic extracts about 3 fF between its plates and 4 fF from its
+# top plate to the substrate, although the bottom plate shields the top one
+print("| net | Xp total (fF) | Xn total (fF) | Xp to vss and vdd (fF) |")
+print("|---|---|---|---|")
+for name, (p, n) in NETS.items():
+    print(f"| {name} | {total[p] * 1e15:.1f} | {total[n] * 1e15:.1f} | {grounded[p] * 1e15:.1f} |")

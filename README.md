@@ -58,8 +58,7 @@ Mode and trim are static pins decoded by one inverter, so the IP has no logic, n
 ## Results
 
 Figures from `signoff run signoff/lna.toml` (the run that `make test` makes) on the design files as committed
-with this table. Every figure is from the schematic with estimated wire loads (the pair is not signed off as
-drawn yet), at tt (1.20 V, 27 C) and, in the last column, the worst of tt, ss_cold (1.14 V, -30 C), ss_hot
+with this table. Every figure is from the schematic with estimated wire loads, at tt (1.20 V, 27 C) and, in the last column, the worst of tt, ss_cold (1.14 V, -30 C), ss_hot
 (1.14 V, 90 C) and ff_cold (1.26 V, -30 C). Gain, step, S11, K and IIP3 are the worst over the trim codes that
 each bench runs.
 
@@ -84,7 +83,9 @@ each bench runs.
 | stretch: nf_hg at tt, iip3_lg at tt | 3.0 dB, -3 dBm | 3.00 dB (missed by 0.003 dB), 6.0 dBm | | iip3 only |
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`. The crossings
-outside CI are recorded in doc/crossings.rst.
+outside CI are recorded in doc/crossings.rst. The pair is drawn and passes DRC and LVS in
+`signoff/lna_pair.toml`, but its wiring costs 2.5 dB of band-edge gain and takes S11 to -5.9 dB at tt, so the
+binding rows still run on the schematic (doc/layout.rst).
 
 Other figures of the same run, at tt: supply current 22.4 mA (26.9 mW) at code 4, out's DC level 0.61 V (0.56 V at
 ss_cold), I5 0.62 mA per half, input resistance and extra capacitance at 1.5 GHz 48 ohm and 141 to 169 fF in
@@ -98,7 +99,7 @@ Two commands serve the design:
 | command | what it does |
 |---|---|
 | `make results` | runs every bench at tt and prints each bench's figures |
-| `make test` | runs the pytest tests of the measurement code, then `signoff run` on every configuration in `signoff/` (`signoff/lna.toml` on every corner) |
+| `make test` | runs the pytest tests of the measurement code, draws the pair, then runs `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (every row on every corner) and `signoff/lna_pair.toml` (DRC, LVS and extraction of the drawn pair) |
 
 Both first run `make setup`, which creates `build/venv` with the Python packages pinned in `requirements.txt`
 and is redone when that file changes. `make test` is what CI runs (`.ci/run`, which installs the system
@@ -110,6 +111,10 @@ stands in `signoff/pending`.
 The IIP3 rows read the bench `iip3`, which runs codes 0, 4 and 7 one after the other in a single run. Each
 transient keeps exactly one 50 ns period, the common period of the tones and of their third-order products,
 after 20 ns of settling.
+
+`make layout` draws the pair into build/layout (it needs Magic and `$PYTHON_EXE` with the klayout module),
+`make layout-png` redraws doc/lna_layout.png, `make layout-caps` prints the extracted capacitance of the signal
+nets, and `make drawn` runs the ac, sp and noise benches on the extracted pair at tt (doc/layout.rst).
 
 `make crossings` runs the short benches (ac, sp, noise, op and loop) and their rows at the crossings that the
 locked corners leave out, from `crossings/lna_crossings.toml`, and prints each bench's table. CI does not run it.
@@ -129,5 +134,7 @@ at the pinned versions.
 
 | file | contents |
 |---|---|
-| doc/design_review.rst | the findings on the plan, their fixes and the runs that cover them |
+| doc/design_review.rst | the findings on the plan and on the built circuit, their fixes and the runs that cover them |
 | doc/failures.rst | design failures met on the way, with cause and fix |
+| doc/crossings.rst | the short benches at the crossings that CI leaves out |
+| doc/layout.rst | the drawn pair, its sign-off and its extracted capacitance |
