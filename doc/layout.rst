@@ -11,6 +11,8 @@ never committed.
 
 .. image:: lna_layout.png
 
+The picture is made by `make layout-png`.
+
 The pair measures 644 x 742 um (0.478 mm2), the half 320 x 717 um. Every capacitor over 30 x 30 um is a set
 of 30 x 30 um instances, drawn as the schematic writes it, with its top plate on in, x or out. The cascode
 arrays of M2 and M4C, the injector and the trim PMOS are each drawn from one unit finger with shorted dummies
