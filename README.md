@@ -15,17 +15,18 @@ signs. The feed-forward device M4 senses the input, the follower M5 senses x, an
 at the output, where M1's noise cancels when gm4 / gm5 = (2 + b A) / b.
 
 ```
- vdd ──┬────────────┬───────────────────┬─────────────────────┬──────────────┐
-      R_L   bleed  C_3──M3 (follower)  C_A──M5 (follower)  injector units    │
-       │      │     │    │              │    s5 ── C_c ──┐  (servo-driven)   │
-       x ─────┼─────┴────┼──────────────┘    │           ▼        │          │
-       │      ▼         R_F (LG short)      sink        out ◄─────┘          │
-      M2 (20 units:      │                               │                   │
-       │  4 kept, 16   C_F ──► in                       M4C (20 units:       │
-       │  steered)                                       │   4 kept, 16 steered)
-  in ─M1 (d1)                                  in ─ C_G ─M4 (trimmed mirror) │
-       │                                                 │                   │
-      vss                                     servo: out/2 against vdd/4 ──► injector gates
+ vdd ──┬──────────────────────┬───────────────────────┬──────────────────────────┐
+      R_L                    C_3──M3 (follower)      C_A──M5 (follower)        injector units
+       │                      │    │                  │    s5 ──C_c──┐         (servo-driven)
+       x ─────────────────────┴────┼──────────────────┘    │         │              │
+       │                          R_F (LG short)          sink       ▼              ▼
+      M2 (29 units:                │                                 out ◄──────────┘
+       │  6 kept, 23 steered)     C_F ──► in                          │
+      d1 ◄── bleed (PMOS)                                            M4C (29 units: 6 kept, 23 steered)
+       │                                                              │
+  in ─M1                                                 in ── C_G ──M4 (trimmed mirror)
+       │                                                              │
+      vss                            servo: out/2 against vdd/4 ──► injector gates
 ```
 
 | block | file | contents |
