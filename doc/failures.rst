@@ -251,8 +251,11 @@ Row gain_hg on the revised circuit, least over 0.8 to 2.5 GHz and every code:
 The row is not met. The out node carries about 660 fF (mixer 200, M4C units 160, injector 180, adder branch
 90, wire 30) against about 15 mS, which puts its pole near 3.6 GHz, and the widths of M4C and the injector
 are set by headroom at 1.14 V. Any gain bought at out costs S11 (M4's width), power (the 30 mW row) or
-headroom. Attempt 8 took 140 fF off out but moved the step to 10.2 to 11.9 dB and left M4 44 mV at ff_cold,
-so it needs a new split and bias before it can be adopted. The row stays in signoff/pending with its best
+headroom. Attempt 8 took 140 fF off out but moved the step to 10.2 to 11.9 dB and left M4 44 mV at ff_cold.
+With 6 of 26 units and the injector sized for I4 less the bleed, the scratch copy gave 14.2 to 14.4 dB at tt,
+13.3 to 13.6 dB at ss_hot and a step of 8.9 to 11.1 dB, but the LG dump units and the servo's output kept
+4 to 12 mV at ss_hot at code 7, so it still needs its dump load and injector resized before it can be
+adopted. The row stays in signoff/pending with its best
 committed figure.
 
 Drawn pair
