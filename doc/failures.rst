@@ -43,7 +43,7 @@ is still 39 mV inside triode at tt, which only lowers its tail current.
 Negative input resistance below 10 MHz
 --------------------------------------
 
-The sp bench found |S11| above 1 from 0.3 to 8 MHz in both modes, and K of -2.2 at 10 MHz in LG at ff_cold.
+The sp bench found the magnitude of S11 above 1 from 0.3 to 8 MHz in both modes, and K of -2.2 at 10 MHz in LG at ff_cold.
 The follower's gate coupling (C_3 with 50 kohm, corner near 1.6 MHz) lay above the corner of C_F with R_F
 and the source. Between the two, the loop gain rises with frequency while C_F still dominates the feedback
 impedance, and the input conductance comes out negative. The gate resistor was raised to 250 kohm, which puts
