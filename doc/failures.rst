@@ -244,7 +244,7 @@ Row gain_hg on the revised circuit, least over 0.8 to 2.5 GHz and every code:
      - 12.7 dB
    * - 8
      - a PMOS bleed of a third of I4 into d4, so M4C and the injector carry two thirds and shrink by a third
-       (a scratch copy of the cells, not committed)
+       (a scratch copy of the cells, not committed; second round below)
      - 14.3 dB
      - 13.4 dB
 
@@ -252,11 +252,12 @@ The row is not met. The out node carries about 660 fF (mixer 200, M4C units 160,
 90, wire 30) against about 15 mS, which puts its pole near 3.6 GHz, and the widths of M4C and the injector
 are set by headroom at 1.14 V. Any gain bought at out costs S11 (M4's width), power (the 30 mW row) or
 headroom. Attempt 8 took 140 fF off out but moved the step to 10.2 to 11.9 dB and left M4 44 mV at ff_cold.
-With 6 of 26 units and the injector sized for I4 less the bleed, the scratch copy gave 14.2 to 14.4 dB at tt,
-13.3 to 13.6 dB at ss_hot and a step of 8.9 to 11.1 dB, but the LG dump units and the servo's output kept
-4 to 12 mV at ss_hot at code 7, so it still needs its dump load and injector resized before it can be
-adopted. The row stays in signoff/pending with its best
-committed figure.
+A second round in the scratch copy (6 of 26 units, M2's units widened to keep its density, M4C and the
+injector sized for I4 less the 2.2 mA bleed, the M4C dump load lowered) gave 14.2 dB at tt and 13.3 dB at
+ss_hot, a step of 9.1 to 11.1 dB, S11 of -10.3 dB (HG) and -10.0 dB (LG) at ss_hot, NF of 3.09 dB at tt and
+3.41 dB at ss_hot, and 48 mV of headroom at ss_hot (the vcas4 feed), all single runs per corner on the
+schematic. It was not adopted in this revision, because the drawn pair follows the committed netlist; it is
+the first step of the next one.
 
 Drawn pair
 ----------
