@@ -13,7 +13,7 @@ never committed.
 
 The picture is made by `make layout-png`.
 
-The pair measures 644 x 742 um (0.478 mm2), the half 320 x 717 um. Every capacitor over 30 x 30 um is a set
+The pair measures 788 x 638 um (0.503 mm2), the half 392 x 612 um. Every capacitor over 30 x 30 um is a set
 of 30 x 30 um instances, drawn as the schematic writes it, with its top plate on in, x or out. The cascode
 arrays of M2 and M4C, the injector and the trim PMOS are each drawn from one unit finger with shorted dummies
 at the ends of the arrays, and each replica sits beside the device that it mirrors. Nothing is
@@ -43,24 +43,24 @@ estimated wire loads are the `cparasitic` instances of the schematic.
      - of which to vss and vdd
    * - in
      - 40 fF
-     - 200 fF
-     - 123 fF
+     - 131 fF
+     - 77 fF
    * - x
      - 25 fF
-     - 95 fF
-     - 49 fF
+     - 74 fF
+     - 36 fF
    * - out
      - 30 fF
-     - 254 fF
-     - 78 fF
+     - 180 fF
+     - 40 fF
    * - M3 gate (g3)
      - 10 fF
-     - 49 fF
-     - 28 fF
+     - 38 fF
+     - 24 fF
    * - M5 gate (g5)
      - 10 fF
-     - 49 fF
-     - 28 fF
+     - 41 fF
+     - 25 fF
 
 About 100 fF of the figure on in and 40 fF on out come from the MIM instances themselves (the top plate to
 the substrate and the fringe between the plates), which the kit's MIM model leaves out.
@@ -70,7 +70,7 @@ The binding rows on the extracted pair
 
 `make drawn` runs the ac, sp and noise benches at tt on the extracted pair with its 150 fF pads
 (`layout/lna_drawn.toml`). On the layout as committed with this document it gives a least HG gain of
-11.2 dB over the band and codes (13.7 dB on the schematic), S11 of -5.9 dB in HG and -6.0 dB in LG
-(-13.6 and -10.4 dB), NF of 3.21 dB (3.00 dB), a step of 9.4 to 11.0 dB and K of 2.2 and 5.4. The wiring on
+11.8 dB over the band and codes (13.7 dB on the schematic), S11 of -7.3 dB in HG and -7.1 dB in LG
+(-13.6 and -10.4 dB), NF of 3.04 dB (3.00 dB), a step of 9.5 to 11.1 dB and K of 3.1 and 11.6. The wiring on
 in, x, out and the two follower gates costs the gain and the match, so the binding rows of
 `signoff/lna.toml` still run on the schematic, and the drawn pair is listed in `signoff/pending`.

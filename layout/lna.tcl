@@ -41,14 +41,27 @@ foreach net $shared {
     dict set straps $net [list [expr {$y - $tw}] $y]
     set y [expr {$y - $tw - $pitch / 2}]
 }
+
+# the joins of the raised ports run above the halves
+set above [expr {$y1 + 1.0}]
 foreach pair $joined {
-    dict set straps $pair [list [expr {$y - 0.5}] $y]
-    set y [expr {$y - 0.5 - $pitch / 2}]
+    if {[lindex $pair 0] in $raised} {
+        dict set straps $pair [list $above [expr {$above + 0.5}]]
+        set above [expr {$above + 0.5 + $pitch / 2}]
+    } else {
+        dict set straps $pair [list [expr {$y - 0.5}] $y]
+        set y [expr {$y - 0.5 - $pitch / 2}]
+    }
 }
 set bottom [expr {$y - 1.0}]
+set top [expr {$above + 0.2}]
 
 proc reach {t0 t1 s0 s1} {
-    rect m4 $t0 $s0 $t1 0
+    if {$s0 > $::y1} {
+        rect m4 $t0 $::y1 $t1 $s1
+    } else {
+        rect m4 $t0 $s0 $t1 $::y0
+    }
     rect via3 $t0 $s0 $t1 $s1
 }
 
@@ -74,10 +87,15 @@ foreach pair $joined {
     rect m3 [mirror $b] $s0 [mirror $a] $s1
 }
 
-# pins on the trunks at the bottom edge
-proc pin {name t0 t1 index} {
-    rect m4 $t0 $::bottom $t1 0
-    box values [snap $t0]um [snap $::bottom]um [snap $t1]um [snap [expr {$::bottom + 1.0}]]um
+# pins on the trunks at the bottom edge, and those of the raised ports at the top edge
+proc pin {name t0 t1 index {raised 0}} {
+    if {$raised} {
+        rect m4 $t0 $::y1 $t1 $::top
+        box values [snap $t0]um [snap [expr {$::top - 1.0}]]um [snap $t1]um [snap $::top]um
+    } else {
+        rect m4 $t0 $::bottom $t1 $::y0
+        box values [snap $t0]um [snap $::bottom]um [snap $t1]um [snap [expr {$::bottom + 1.0}]]um
+    }
     label $name c m4
     port make $index
 }
@@ -89,8 +107,9 @@ foreach name {vdd vss} {
 foreach item $pins {
     lassign $item net p n
     lassign [dict get $half_trunks $net] t0 t1
-    pin $p $t0 $t1 [incr index]
-    pin $n [mirror $t1] [mirror $t0] [incr index]
+    set up [expr {$net in $raised}]
+    pin $p $t0 $t1 [incr index] $up
+    pin $n [mirror $t1] [mirror $t0] [incr index] $up
 }
 foreach name {ibias hg t2 t1 t0} {
     lassign [dict get $half_trunks $name] t0 t1

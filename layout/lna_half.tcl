@@ -307,30 +307,37 @@ array set device {
 }
 
 # rows from the bottom, by block, each replica beside the device it mirrors
+# the input, x and the followers are at the foot, next to the input pin, and the output's devices at the
+# head, next to the output pin, with the bias rows between them
 # the signal devices sit at the right, next to the trunks
-# the input's and the feedback's capacitors are next to M1 and M4, and the output's and the followers'
-# capacitors between the injector and the followers, to keep the signal nets short
 # a row longer than the width limit goes on in the next row
 set rows {
-    {CG1 CG2 CG3 CG4 CG5 CG6 CG7 CG8 CF1 CF2 CF3 CF4 CF5 CF6}
+    {CF1 CF2 CF3 CF4 CF5 CF6 RB}
+    {CG1 CG2 CG3 CG4 CG5 CG6 CG7 CG8 RG}
+    {N4R M4}
     {NB2 DNA M2D M2B M2A DNB N1R M1}
-    {N2 N1 NB3 DNC M4CD M4CB M4CA DND N4R M4}
-    {SJC SJP PBL MB PTF P1 P2 JB JA}
-    {CC1 CC2 CC3 CC4 C3 CA CC5 CC6}
+    {PBL MB}
+    {RDI RF1 RF2 RL1 RL2 RL3 RL4}
+    {RG3B RG5 C3 CA}
     {NBL NG3 NPC NP MR MS1 MS2 SS2 SF M3 MS5 M5}
-    {RB RDI RF1 RF2 RG3B RG5 RL1 RL2 RL3 RL4}
     {T0 T1 T2 SHN SHC SLN SLC S4HN S4HC S4LN S4LC SJN IN}
     {MP MPC PB1 PB2 PB3 DPA PTT PT0 PT1 PT2 DPB U0 U1 U2 SHP SLP S4HP S4LP IP}
-    {RG RDF RS1 RS2 RI1 RI2 RI3 RJA RJB RNB RPB RPC RB2 RB3 RO1 RO2 RG3T}
+    {RDF RI1 RI2 RI3 RNB RPB RPC RB2 RB3 RO1 RO2 RG3T}
     {CI1 CI2 CI3 CFF CJB1 CJB2 CD1I CD1F CVO CBL CV CVH CVL CV4 CV4H CV4L CNB CPB CPC CK0 CK1 CK2}
+    {CC1 CC2 CC3 CC4 CC5 CC6}
+    {N2 N1 NB3 DNC M4CD M4CB M4CA DND}
+    {SJC SJP PTF P1 P2 JB JA}
+    {RS2 RJA RJB RS1}
 }
 
 set ports {vdd vss in fb out sense ibias hg t2 t1 t0}
 set wide {vdd vss}
-set signal {in fb x out sense g3 g5 g4 f2 s5 d1 d4}
+set signal {in fb x out sense g3 g5 g4 f2 s5 d1 d4 s3 f1}
+# ports whose pins are at the head of the cell instead of its foot
+set raised {out sense}
 
 # lengths in um, lead being the room beside a device for its gate or resistor lead
-set limit 200
+set limit 280
 set lead 1.2
 set gap 0.8
 set segment 17.5
@@ -658,11 +665,21 @@ proc res {name x y} {
 }
 
 # capacitor: bottom plate tab on metal5 at the left, top plate tab on topmetal1 at the right
-proc cap {name x y} {
+# units of one run are joined plate to plate across the gap, and only the last one gets the tabs
+proc cap {name x y {join {}} {tabs 1}} {
     global device
     lassign $device($name) - first second
     move_to $name $x $y
     lassign [bbox $name] x0 y0 x1 y1
+    if {$join ne {}} {
+        set px1 [lindex [bbox $join] 2]
+        set ym [expr {($y0 + $y1) / 2}]
+        rect m5 [expr {$px1 - 1.0}] [expr {$ym - 2.0}] [expr {$x0 + 1.0}] [expr {$ym + 2.0}]
+        rect m6 [expr {$px1 - 2.0}] [expr {$ym - 2.0}] [expr {$x0 + 2.0}] [expr {$ym + 2.0}]
+    }
+    if {!$tabs} {
+        return {}
+    }
     rect m5 [expr {$x0 + 0.6}] [expr {$y1 - 0.3}] [expr {$x0 + 1.6}] [expr {$y1 + 1.6}]
     rect via4 [expr {$x0 + 0.85}] [expr {$y1 + 1.0}] [expr {$x0 + 1.35}] [expr {$y1 + 1.5}]
     terminal $second [expr {$x0 + 1.1}] [expr {$y1 + 1.25}] 0.4 0
@@ -672,6 +689,14 @@ proc cap {name x y} {
     rect via4 [expr {$x1 - 2.35}] [expr {$y1 + 3.6}] [expr {$x1 - 1.85}] [expr {$y1 + 4.1}]
     terminal $first [expr {$x1 - 2.1}] [expr {$y1 + 3.85}] 0.4 0
     return {}
+}
+
+# capacitors of one run: the same nets and size, side by side in a line
+proc run {a b} {
+    if {$a eq {} || $b eq {} || [kind $a] ne "cmim" || [kind $b] ne "cmim"} {
+        return 0
+    }
+    return [expr {$::device($a) eq $::device($b) && $::size($a) eq $::size($b)}]
 }
 
 # draw the half
@@ -722,14 +747,16 @@ proc draw_half {} {
         set start [expr {$width - $end + $margin}]
         set x $start
         set rail_y {}
-        foreach name $line {
+        foreach name $line previous [concat {{}} [lrange $line 0 end-1]] next [concat [lrange $line 1 end] {{}}] {
             switch [kind $name] {
                 nmos - pmos {
                     set b [mos $name $x $y]
                     if {$b ne {}} { set rail_y $b }
                 }
                 rppd - rhigh { res $name $x $y }
-                cmim { cap $name $x $y }
+                cmim {
+                    cap $name $x $y [expr {[run $previous $name] ? $previous : {}}] [expr {![run $name $next]}]
+                }
             }
             set x [expr {$x + [width $name] + $gap}]
         }
@@ -766,7 +793,8 @@ proc draw_half {} {
     }
 
     # trunks on metal4 right of the rows, for each net that leaves its channel
-    # each spans the tracks it joins, and ports reach down to the foot of the cell
+    # each spans the tracks it joins, and ports reach down to the foot of the cell or up to its head
+    set head $y
     set seen {}
     set low {}
     set high {}
@@ -779,7 +807,9 @@ proc draw_half {} {
     }
     set order {}
     dict for {net count} $seen {
-        if {[lsearch $ports $net] >= 0} {
+        if {[lsearch $::raised $net] >= 0} {
+            dict set high $net $head
+        } elseif {[lsearch $ports $net] >= 0} {
             dict set low $net 0
         }
         if {$count > 1 || [lsearch $ports $net] >= 0} {
@@ -858,11 +888,12 @@ proc draw_half {} {
         rect m4 $t0 [dict get $low $net] $t1 [dict get $high $net]
     }
 
-    # port labels at the foot of the trunks
+    # port labels at the ends of the trunks
     set index 0
     foreach net $ports {
         lassign [dict get $trunks $net] t0 t1
-        box values [snap $t0]um 0um [snap $t1]um 1um
+        set base [expr {[lsearch $::raised $net] >= 0 ? $head - 1.0 : 0.0}]
+        box values [snap $t0]um [snap $base]um [snap $t1]um [snap [expr {$base + 1.0}]]um
         label $net c m4
         port make [incr index]
     }

@@ -85,7 +85,7 @@ each bench runs.
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`. The crossings
 outside CI are recorded in doc/crossings.rst. The pair is drawn and passes DRC and LVS in
-`signoff/lna_pair.toml`, but its wiring costs 2.5 dB of band-edge gain and takes S11 to -5.9 dB at tt, so the
+`signoff/lna_pair.toml`, but its wiring costs 1.9 dB of band-edge gain and takes S11 to -7.3 dB at tt, so the
 binding rows still run on the schematic (doc/layout.rst).
 
 Other figures of the same run, at tt: supply current 22.4 mA (26.9 mW) at code 4, out's DC level 0.61 V (0.56 V at
