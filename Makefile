@@ -16,7 +16,7 @@ results: setup
 	done
 
 # the short benches at the crossings, each bench's table even where one fails
-crossings: setup
+crossings: setup extracted
 	@failed=0; for bench in $(CROSSING_BENCHES); do \
 	  $(IN_VENV) signoff sim $(CROSSINGS) $$bench || failed=1; \
 	  cat build/signoff/lna_crossings.sim.$$bench/spec/table.md || failed=1; echo; \
@@ -37,23 +37,23 @@ $(VENV)/requirements.txt: requirements.txt
 pytest: setup
 	$(IN_VENV) python3 -m pytest -q tests
 
-signoff: setup layout
+signoff: setup extracted
 	@test -n "$(SIGNOFF_CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@failed=0; for config in $(SIGNOFF_CONFIGS); do \
 	  $(IN_VENV) signoff run $$config || failed=1; \
 	done; exit $$failed
 
 # drawn pair: Magic draws the half and mirrors it, then the resistor layers Magic leaves out are added
-# signoff/lna_pair.toml reads both, so the signoff target builds them first
+# signoff/lna_pair.toml reads both, and signoff/lna.toml the extracted netlists, so the signoff target builds them first
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout
-LAYOUT_CELLS := $(patsubst cells/%,$(LAYOUT)/cells/%,$(wildcard cells/*.sp))
+EXTRACTED := build/extracted
 LAYOUT_PNG := doc/lna_layout.png
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout layout-png layout-caps drawn
+.PHONY: layout layout-png layout-caps extracted
 
-layout: $(LAYOUT)/lna.gds $(LAYOUT)/lna_half.gds $(LAYOUT_CELLS)
+layout: $(LAYOUT)/lna.gds $(LAYOUT)/lna_half.gds
 
 # Magic reads any .mag in its folder before generating a cell, so it starts in an empty one
 $(LAYOUT)/lna.gds $(LAYOUT)/lna_half.gds &: layout/lna.tcl layout/lna_half.tcl layout/resistor_marks.py
@@ -67,10 +67,12 @@ $(LAYOUT)/lna.gds $(LAYOUT)/lna_half.gds &: layout/lna.tcl layout/lna_half.tcl l
 	  $(PYTHON_EXE) layout/resistor_marks.py $(LAYOUT)/magic/$$cell.gds $(LAYOUT)/$$cell.gds || exit 1; \
 	done
 
-# the schematics for LVS, without the estimated wire loads (cparasitic), which are ideal elements to LVS
-$(LAYOUT)/cells/%.sp: cells/%.sp
-	@mkdir -p $(@D)
-	sed '/cparasitic/d' $< > $@
+# Magic's extraction of the pair and of the half, with its fingers merged into the schematic's devices
+extracted: $(EXTRACTED)/lna_merged.spice $(EXTRACTED)/lna_half_merged.spice
+
+$(EXTRACTED)/%_merged.spice: $(LAYOUT)/lna.gds $(LAYOUT)/lna_half.gds layout/merge_fingers.py $(wildcard cells/*.sp)
+	$(IN_VENV) signoff extract signoff/lna_pair.toml $*
+	python3 layout/merge_fingers.py $(EXTRACTED)/$*.spice cells/$*.sp $@ --cell $*
 
 layout-png: $(LAYOUT)/lna.gds
 	klayout -b -r layout/layout_png.py -rd gds=$(LAYOUT)/lna.gds -rd png=$(LAYOUT_PNG) \
@@ -80,10 +82,3 @@ layout-png: $(LAYOUT)/lna.gds
 layout-caps: layout
 	signoff extract signoff/lna_pair.toml lna
 	python3 layout/net_caps.py build/extracted/lna.spice
-
-# the binding benches on the extracted pair at tt, each bench's table even where one fails
-drawn: setup layout
-	@failed=0; for bench in ac sp noise; do \
-	  $(IN_VENV) signoff sim layout/lna_drawn.toml $$bench --corner tt --samples 0 || failed=1; \
-	  cat build/signoff/lna_drawn.sim.$$bench/spec/table.md || failed=1; echo; \
-	done; exit $$failed

@@ -18,15 +18,16 @@ rload outp outn 600 noisy=0
 cload outp outn 100f
 .control
 * devices of one half: every one that carries signal or bias current, then the switches
-* each kit mos is a subcircuit whose device is named after its model, and these names hold on the schematic only
-set path = ( xin.xm1.nsg13_lv_nmos xin.xm2a.nsg13_lv_nmos xin.xm2b.nsg13_lv_nmos xin.xm2d.nsg13_lv_nmos xin.xmb.nsg13_lv_pmos xfb.xm3.nsg13_lv_nmos xfb.xms1.nsg13_lv_nmos xfb.xms2.nsg13_lv_nmos xff.xm4.nsg13_lv_nmos xff.xm4ca.nsg13_lv_nmos xff.xm4cb.nsg13_lv_nmos xff.xm4cd.nsg13_lv_nmos xff.xja.nsg13_lv_pmos xff.xjb.nsg13_lv_pmos xadd.xm5.nsg13_lv_nmos xadd.xms5.nsg13_lv_nmos xff.xpt.nsg13_lv_pmos xff.xp1.nsg13_lv_pmos xff.xp2.nsg13_lv_pmos xff.xn1.nsg13_lv_nmos xff.xn2.nsg13_lv_nmos xtrim.xmr.nsg13_lv_nmos xtrim.xnp.nsg13_lv_nmos xtrim.xmp.nsg13_lv_pmos xtrim.xpb1.nsg13_lv_pmos xtrim.xn1r.nsg13_lv_nmos xtrim.xnpc.nsg13_lv_nmos xtrim.xmpc.nsg13_lv_pmos xtrim.xpb2.nsg13_lv_pmos xtrim.xnb2.nsg13_lv_nmos xtrim.xpb3.nsg13_lv_pmos xtrim.xnb3.nsg13_lv_nmos xtrim.xpt.nsg13_lv_pmos xtrim.xpt0.nsg13_lv_pmos xtrim.xpt1.nsg13_lv_pmos xtrim.xpt2.nsg13_lv_pmos xtrim.xn4r.nsg13_lv_nmos xtrim.xng3.nsg13_lv_nmos xtrim.xnbl.nsg13_lv_nmos xtrim.xpbl.nsg13_lv_pmos )
-set other = ( xff.xsjn.nsg13_lv_nmos xff.xsjp.nsg13_lv_pmos xff.xsjc.nsg13_lv_pmos xfb.xss2.nsg13_lv_nmos xfb.xsf.nsg13_lv_nmos xtrim.xt0.nsg13_lv_nmos xtrim.xu0.nsg13_lv_pmos xtrim.xt1.nsg13_lv_nmos xtrim.xu1.nsg13_lv_pmos xtrim.xt2.nsg13_lv_nmos xtrim.xu2.nsg13_lv_pmos xtrim.xshn.nsg13_lv_nmos xtrim.xshp.nsg13_lv_pmos xtrim.xshc.nsg13_lv_nmos xtrim.xsln.nsg13_lv_nmos xtrim.xslp.nsg13_lv_pmos xtrim.xslc.nsg13_lv_nmos xtrim.xs4hn.nsg13_lv_nmos xtrim.xs4hp.nsg13_lv_pmos xtrim.xs4hc.nsg13_lv_nmos xtrim.xs4ln.nsg13_lv_nmos xtrim.xs4lp.nsg13_lv_pmos xtrim.xs4lc.nsg13_lv_nmos xtrim.xip.nsg13_lv_pmos xtrim.xin.nsg13_lv_nmos )
+* each kit mos is a subcircuit whose device is named after its model
+* the names are those that layout/merge_fingers.py gives the extracted devices, the schematic's path joined by _
+set path = ( xin_xm1.nsg13_lv_nmos xin_xm2a.nsg13_lv_nmos xin_xm2b.nsg13_lv_nmos xin_xm2d.nsg13_lv_nmos xin_xmb.nsg13_lv_pmos xfb_xm3.nsg13_lv_nmos xfb_xms1.nsg13_lv_nmos xfb_xms2.nsg13_lv_nmos xff_xm4.nsg13_lv_nmos xff_xm4ca.nsg13_lv_nmos xff_xm4cb.nsg13_lv_nmos xff_xm4cd.nsg13_lv_nmos xff_xja.nsg13_lv_pmos xff_xjb.nsg13_lv_pmos xadd_xm5.nsg13_lv_nmos xadd_xms5.nsg13_lv_nmos xff_xpt.nsg13_lv_pmos xff_xp1.nsg13_lv_pmos xff_xp2.nsg13_lv_pmos xff_xn1.nsg13_lv_nmos xff_xn2.nsg13_lv_nmos xtrim_xmr.nsg13_lv_nmos xtrim_xnp.nsg13_lv_nmos xtrim_xmp.nsg13_lv_pmos xtrim_xpb1.nsg13_lv_pmos xtrim_xn1r.nsg13_lv_nmos xtrim_xnpc.nsg13_lv_nmos xtrim_xmpc.nsg13_lv_pmos xtrim_xpb2.nsg13_lv_pmos xtrim_xnb2.nsg13_lv_nmos xtrim_xpb3.nsg13_lv_pmos xtrim_xnb3.nsg13_lv_nmos xtrim_xpt.nsg13_lv_pmos xtrim_xpt0.nsg13_lv_pmos xtrim_xpt1.nsg13_lv_pmos xtrim_xpt2.nsg13_lv_pmos xtrim_xn4r.nsg13_lv_nmos xtrim_xng3.nsg13_lv_nmos xtrim_xnbl.nsg13_lv_nmos xtrim_xpbl.nsg13_lv_pmos )
+set other = ( xff_xsjn.nsg13_lv_nmos xff_xsjp.nsg13_lv_pmos xff_xsjc.nsg13_lv_pmos xfb_xss2.nsg13_lv_nmos xfb_xsf.nsg13_lv_nmos xtrim_xt0.nsg13_lv_nmos xtrim_xu0.nsg13_lv_pmos xtrim_xt1.nsg13_lv_nmos xtrim_xu1.nsg13_lv_pmos xtrim_xt2.nsg13_lv_nmos xtrim_xu2.nsg13_lv_pmos xtrim_xshn.nsg13_lv_nmos xtrim_xshp.nsg13_lv_pmos xtrim_xshc.nsg13_lv_nmos xtrim_xsln.nsg13_lv_nmos xtrim_xslp.nsg13_lv_pmos xtrim_xslc.nsg13_lv_nmos xtrim_xs4hn.nsg13_lv_nmos xtrim_xs4hp.nsg13_lv_pmos xtrim_xs4hc.nsg13_lv_nmos xtrim_xs4ln.nsg13_lv_nmos xtrim_xs4lp.nsg13_lv_pmos xtrim_xs4lc.nsg13_lv_nmos xtrim_xip.nsg13_lv_pmos xtrim_xin.nsg13_lv_nmos )
 set watch = ( outp outn inp xdut.xp.x xdut.xp.xff.g4 xdut.xp.xff.so xdut.xp.vinj xdut.xp.xfb.g3 xdut.xp.xadd.g5 xdut.xp.xadd.s5 )
 
 foreach d $path $other
-  save @n.xdut.xp.{$d}[vds] @n.xdut.xp.{$d}[vdss] @n.xdut.xp.{$d}[ids]
+  save @n.xdut.xp_{$d}[vds] @n.xdut.xp_{$d}[vdss] @n.xdut.xp_{$d}[ids]
 end
-save @n.xdut.xn.xadd.xm5.nsg13_lv_nmos[ids] $watch
+save @n.xdut.xn_xadd_xm5.nsg13_lv_nmos[ids] $watch
 
 * hg at code 4 from the operating point, lg from 40 us, code 7 from 80 us, hg again from 120 us
 tran 10n 160u 0 100n
@@ -62,9 +63,9 @@ compose least_at values 0 0 0 0
 let count = 0
 foreach d $path $other
   let count = count + 1
-  let vds = @n.xdut.xp.{$d}[vds]
-  let vdss = @n.xdut.xp.{$d}[vdss]
-  let ids = abs(@n.xdut.xp.{$d}[ids])
+  let vds = @n.xdut.xp_{$d}[vds]
+  let vdss = @n.xdut.xp_{$d}[vdss]
+  let ids = abs(@n.xdut.xp_{$d}[ids])
   set line = "$d"
   foreach k 1 2 3 4
     let at = ends[$k - 1]
@@ -99,8 +100,8 @@ foreach k 1 2 3 4
 end
 
 * adder current and output level
-let i5p = @n.xdut.xp.xadd.xm5.nsg13_lv_nmos[ids]
-let i5n = @n.xdut.xn.xadd.xm5.nsg13_lv_nmos[ids]
+let i5p = @n.xdut.xp_xadd_xm5.nsg13_lv_nmos[ids]
+let i5n = @n.xdut.xn_xadd_xm5.nsg13_lv_nmos[ids]
 let at_hg = ends[0]
 let at_lg = ends[1]
 let i5_p_hg_ma = i5p[at_hg]*1e3

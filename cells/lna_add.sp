@@ -15,9 +15,4 @@ XCC3 out s5 cap_cmim w=30u l=30u
 XCC4 out s5 cap_cmim w=30u l=30u
 XCC5 out s5 cap_cmim w=30u l=30u
 XCC6 out s5 cap_cmim w=30u l=30u
-
-* wire loads
-XCOUT out vss cparasitic c=30f
-XCS5 s5 vss cparasitic c=15f
-XCG5 g5 vss cparasitic c=10f
 .ends lna_add

@@ -27,9 +27,4 @@ XCF6 in f2 cap_cmim w=30u l=30u
 
 * input gate bias
 XRB vbin in vss rhigh w=0.5u l=13.4u
-
-* wire loads
-XCS3 s3 vss cparasitic c=15f
-XCG3 g3 vss cparasitic c=10f
-XCF2W f2 vss cparasitic c=20f
 .ends lna_fb

@@ -55,8 +55,4 @@ XSJC vinjb hg vdd vdd sg13_lv_pmos w=2u l=0.13u
 * the switched gates keep a share of the capacitance behind a low-resistance switch
 XCJB1 vinjb vdd cap_cmim w=30u l=30u
 XCJB2 vinjb vdd cap_cmim w=30u l=30u
-
-* wire loads
-XCG4W g4 vss cparasitic c=20f
-XCD4 d4 vss cparasitic c=10f
 .ends lna_ff

@@ -10,7 +10,4 @@ Xfb vdd vss x fb hgb nb vbin v3 lna_fb
 Xff vdd vss in out sense hg hgb vcas4 vcas4h vcas4l vg4 vo vinj vbp lna_ff
 Xadd vdd vss x out v3 nb lna_add
 Xtrim vdd vss ibias t2 t1 t0 hg hgb vbin vcas vcash vcasl vcas4 vcas4h vcas4l vg4 vo vbl nb v3 vbp lna_trim
-
-* wire loads
-XCIN in vss cparasitic c=40f
 .ends lna_half

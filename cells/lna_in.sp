@@ -24,8 +24,4 @@ XRL4 vdd x vss rppd w=2u l=9u
 * it takes half of I1 off M2 and R_L, so vcas stays low enough for its feed at ss cold and x carries
 * no bleed drain; its noise enters like M1's and cancels
 XMB d1 vbl vdd vdd sg13_lv_pmos w=48u l=0.3u ng=24
-
-* wire loads
-XCX x vss cparasitic c=25f
-XCD d1 vss cparasitic c=10f
 .ends lna_in
