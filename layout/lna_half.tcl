@@ -306,6 +306,30 @@ array set device {
     DND    {nmos vss vss vss}
 }
 
+# nets whose stubs go down to the channel below the device's row, so that a net shared with the row
+# below needs no trunk
+array set down {
+    M4     {g4}
+    M1     {d1 in}
+    M2A    {d1}
+    M2B    {d1}
+    M2D    {d1}
+    RL1    {x}
+    RL2    {x}
+    RL3    {x}
+    RL4    {x}
+    C3     {x}
+    CA     {x}
+    M3     {g3 s3}
+    M5     {g5}
+    MS1    {s3}
+    MS2    {s3}
+    SF     {s3 f1}
+}
+
+# capacitors with the top plate's tab at the left and the bottom plate's at the right
+set flipped {CA}
+
 # rows from the bottom, by block, each replica beside the device it mirrors
 # the input, x and the followers are at the foot, next to the input pin, and the output's devices at the
 # head, next to the output pin, with the bias rows between them
@@ -315,11 +339,10 @@ set rows {
     {CF1 CF2 CF3 CF4 CF5 CF6 RB}
     {CG1 CG2 CG3 CG4 CG5 CG6 CG7 CG8 RG}
     {N4R M4}
-    {NB2 DNA M2D M2B M2A DNB N1R M1}
     {PBL MB}
-    {RDI RF1 RF2 RL1 RL2 RL3 RL4}
-    {RG3B RG5 C3 CA}
-    {NBL NG3 NPC NP MR MS1 MS2 SS2 SF M3 MS5 M5}
+    {NB2 DNA M2D M2B M2A DNB N1R M1}
+    {RDI RG3B C3 RL1 RL2 RL3 RL4 CA RG5 RF1 RF2}
+    {NBL NG3 NPC NP MR M3 MS1 MS2 SS2 MS5 M5 SF}
     {T0 T1 T2 SHN SHC SLN SLC S4HN S4HC S4LN S4LC SJN IN}
     {MP MPC PB1 PB2 PB3 DPA PTT PT0 PT1 PT2 DPB U0 U1 U2 SHP SLP S4HP S4LP IP}
     {RDF RI1 RI2 RI3 RNB RPB RPC RB2 RB3 RO1 RO2 RG3T}
@@ -347,12 +370,15 @@ set rail 4.0
 set space 0.45
 set trunk_space 1.0
 set margin 1.2
+set tab_room 3.5
 
 proc snap {x} {
     return [format %.3f [expr {round($x * 200.0) / 200.0}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
+    lassign [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] y1 y2
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
 }
@@ -383,10 +409,16 @@ proc labels {cell names} {
     return $result
 }
 
-# each terminal is a metal4 stub that runs up to its net's track above the row
+# each terminal is a metal4 stub that runs up to its net's track above the row, or down to the track
+# below the row for the nets that the down table names for the device being drawn
 set terminals {}
+set current {}
 proc terminal {net x y {width 0.28} {via 1} {half 0.15}} {
-    lappend ::terminals [list $net $x $y $width $via $half]
+    lappend ::terminals [list $net $x $y $width $via $half [lowered $::current $net]]
+}
+
+proc lowered {name net} {
+    return [expr {[info exists ::down($name)] && $net in $::down($name)}]
 }
 
 proc move_to {inst x y} {
@@ -680,14 +712,23 @@ proc cap {name x y {join {}} {tabs 1}} {
     if {!$tabs} {
         return {}
     }
-    rect m5 [expr {$x0 + 0.6}] [expr {$y1 - 0.3}] [expr {$x0 + 1.6}] [expr {$y1 + 1.6}]
-    rect via4 [expr {$x0 + 0.85}] [expr {$y1 + 1.0}] [expr {$x0 + 1.35}] [expr {$y1 + 1.5}]
-    terminal $second [expr {$x0 + 1.1}] [expr {$y1 + 1.25}] 0.4 0
-    rect m6 [expr {$x1 - 3.0}] [expr {$y1 - 2.0}] [expr {$x1 - 1.2}] [expr {$y1 + 3.4}]
-    rect m5 [expr {$x1 - 2.85}] [expr {$y1 + 1.9}] [expr {$x1 - 1.35}] [expr {$y1 + 4.3}]
-    rect via5 [expr {$x1 - 2.55}] [expr {$y1 + 2.0}] [expr {$x1 - 1.65}] [expr {$y1 + 2.9}]
-    rect via4 [expr {$x1 - 2.35}] [expr {$y1 + 3.6}] [expr {$x1 - 1.85}] [expr {$y1 + 4.1}]
-    terminal $first [expr {$x1 - 2.1}] [expr {$y1 + 3.85}] 0.4 0
+
+    # a tab whose net goes down is drawn below the plates, and a flipped capacitor has its tabs swapped
+    # left for right
+    lassign [expr {$name in $::flipped ? [list $x1 -1 $x0 1] : [list $x0 1 $x1 -1]}] bx bs tx ts
+    set y [expr {[lowered $name $second] ? $y0 : $y1}]
+    set s [expr {[lowered $name $second] ? -1 : 1}]
+    rect m5 [expr {$bx + $bs * 0.6}] [expr {$y - $s * 0.3}] [expr {$bx + $bs * 1.6}] [expr {$y + $s * 1.6}]
+    rect via4 [expr {$bx + $bs * 0.85}] [expr {$y + $s * 1.0}] [expr {$bx + $bs * 1.35}] [expr {$y + $s * 1.5}]
+    terminal $second [expr {$bx + $bs * 1.1}] [expr {$y + $s * 1.25}] 0.4 0
+
+    set y [expr {[lowered $name $first] ? $y0 : $y1}]
+    set s [expr {[lowered $name $first] ? -1 : 1}]
+    rect m6 [expr {$tx + $ts * 3.0}] [expr {$y - $s * 2.0}] [expr {$tx + $ts * 1.2}] [expr {$y + $s * 3.4}]
+    rect m5 [expr {$tx + $ts * 2.85}] [expr {$y + $s * 1.9}] [expr {$tx + $ts * 1.35}] [expr {$y + $s * 4.3}]
+    rect via5 [expr {$tx + $ts * 2.55}] [expr {$y + $s * 2.0}] [expr {$tx + $ts * 1.65}] [expr {$y + $s * 2.9}]
+    rect via4 [expr {$tx + $ts * 2.35}] [expr {$y + $s * 3.6}] [expr {$tx + $ts * 1.85}] [expr {$y + $s * 4.1}]
+    terminal $first [expr {$tx + $ts * 2.1}] [expr {$y + $s * 3.85}] 0.4 0
     return {}
 }
 
@@ -738,16 +779,37 @@ proc draw_half {} {
         set width [expr {max($width, $x)}]
     }
 
+    # the nets that each line sends down to the channel below it
+    set falling {}
+    foreach item $lines {
+        set nets {}
+        foreach name [lindex $item 0] {
+            if {[info exists ::down($name)]} {
+                foreach net $::down($name) {
+                    if {$net ni [lrange $::device($name) 1 end]} {
+                        error "$name has no terminal on $net"
+                    }
+                    lappend nets $net
+                }
+            }
+        }
+        lappend falling [lsort -unique $nets]
+    }
+    if {[lindex $falling 0] ne {}} {
+        error "the first line has no channel below it"
+    }
+
     # rows flush right, each with its channel of tracks above, so that short rows have short tracks
     set y $margin
     set channels {}
-    foreach item $lines {
+    foreach item $lines above [concat [lrange $falling 1 end] {{}}] {
         lassign $item line end
         set mark [llength $terminals]
         set start [expr {$width - $end + $margin}]
         set x $start
         set rail_y {}
         foreach name $line previous [concat {{}} [lrange $line 0 end-1]] next [concat [lrange $line 1 end] {{}}] {
+            set ::current $name
             switch [kind $name] {
                 nmos - pmos {
                     set b [mos $name $x $y]
@@ -755,11 +817,14 @@ proc draw_half {} {
                 }
                 rppd - rhigh { res $name $x $y }
                 cmim {
-                    cap $name $x $y [expr {[run $previous $name] ? $previous : {}}] [expr {![run $name $next]}]
+                    # tabs below the plates need the room under them
+                    set lift [expr {[info exists ::down($name)] ? $::tab_room : 0.0}]
+                    cap $name $x [expr {$y + $lift}] [expr {[run $previous $name] ? $previous : {}}] [expr {![run $name $next]}]
                 }
             }
             set x [expr {$x + [width $name] + $gap}]
         }
+        set ::current {}
 
         # bulk rail on metal1 along the guard rings
         if {$rail_y ne {}} {
@@ -774,21 +839,43 @@ proc draw_half {} {
             terminal $bulk [expr {$x0 + 0.25}] $rail_y 0.4 0
         }
 
+        # stubs that go down join the channel below
+        set rising {}
+        set lowered {}
+        foreach t [lrange $terminals $mark end] {
+            if {[lindex $t 6]} { lappend lowered $t } else { lappend rising $t }
+        }
+        if {$lowered ne {}} {
+            lset channels end 1 [concat [lindex $channels end 1] $lowered]
+        }
+
+        # nets of this line below the shared ones and nets of the line above over them, so that
+        # a stub crosses no other net's stub
         select top cell
         set ty [expr {[lindex [box values] 3] + $margin}]
-        set stubs [lrange $terminals $mark end]
         set nets {}
-        foreach t $stubs { lappend nets [lindex $t 0] }
+        foreach t $rising { lappend nets [lindex $t 0] }
+        set nets [lsort -unique $nets]
+        set shared {}
+        set mine {}
+        foreach net $nets {
+            if {$net in $above} { lappend shared $net } else { lappend mine $net }
+        }
+        set theirs {}
+        foreach net $above {
+            if {$net ni $nets} { lappend theirs $net }
+        }
+
         # signal nets' tracks are spaced wider, to keep their coupling low
         set tracks {}
-        foreach net [lsort -unique $nets] {
+        foreach net [concat $mine $shared $theirs] {
             set tw [expr {[lsearch $wide $net] >= 0 ? $rail : $track}]
             set apart [expr {[lsearch $::signal $net] >= 0 ? 1.2 : $space}]
             set ty [expr {$ty + $apart - $space}]
             dict set tracks $net [list $ty [expr {$ty + $tw}]]
             set ty [expr {$ty + $tw + $apart}]
         }
-        lappend channels [list $tracks $stubs]
+        lappend channels [list $tracks $rising]
         set y [expr {$ty + $margin}]
     }
 
@@ -851,20 +938,45 @@ proc draw_half {} {
         }
     }
 
-    # stubs up to the tracks, tracks out to the trunks
+    # stubs up or down to the tracks, tracks out to the trunks
     foreach channel $channels {
         lassign $channel tracks stubs
         set span {}
+        set drawn {}
         foreach t $stubs {
-            lassign $t net sx sy sw via half
+            lassign $t net sx sy sw via half lowered
             lassign [dict get $tracks $net] y0 y1
             set x0 [expr {$sx - $sw / 2}]
             set x1 [expr {$sx + $sw / 2}]
-            rect m4 $x0 [expr {$sy - $half}] $x1 $y1
+            if {$lowered} {
+                set piece [list $x0 $y0 $x1 [expr {$sy + $half}]]
+            } else {
+                set piece [list $x0 [expr {$sy - $half}] $x1 $y1]
+            }
+            set cut [list $x0 $x1]
+            foreach other $drawn {
+                lassign $other onet olowered a0 b0 a1 b1
+                lassign $piece c0 d0 c1 d1
+                if {!($c0 < $a1 + 0.3 && $a0 < $c1 + 0.3 && $d0 < $b1 + 0.3 && $b0 < $d1 + 0.3)} {
+                    continue
+                }
+                if {$onet ne $net && $olowered != $lowered} {
+                    error "stubs of $net and $onet cross near x = $sx"
+                }
+
+                # a stub of the same net from the other row that lands beside this one is bridged to it,
+                # and the two share one via at the track, to avoid a notch and cuts too close
+                if {$onet eq $net && $olowered != $lowered} {
+                    rect m4 [expr {min($a0, $c0)}] $y0 [expr {max($a1, $c1)}] $y1
+                    set cut [list [expr {min($a0, $c0, [lindex $cut 0])}] [expr {max($a1, $c1, [lindex $cut 1])}]]
+                }
+            }
+            lappend drawn [concat [list $net $lowered] $piece]
+            rect m4 {*}$piece
             if {$via} {
                 rect via3 $x0 [expr {$sy - $half}] $x1 [expr {$sy + $half}]
             }
-            rect via3 $x0 $y0 $x1 $y1
+            rect via3 [lindex $cut 0] $y0 [lindex $cut 1] $y1
             if {[dict exists $span $net]} {
                 lassign [dict get $span $net] a b
                 dict set span $net [list [expr {min($a, $x0)}] [expr {max($b, $x1)}]]
