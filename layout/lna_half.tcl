@@ -310,10 +310,14 @@ array set device {
 # below needs no trunk
 array set down {
     M4     {g4}
+    NB2    {vcas sc vss}
+    DNA    {vss}
+    M2D    {d1 in_dump vcasl}
+    M2B    {d1 vcash}
+    M2A    {d1 vcas}
+    DNB    {vss}
+    N1R    {vbin}
     M1     {d1 in}
-    M2A    {d1}
-    M2B    {d1}
-    M2D    {d1}
     RL1    {x}
     RL2    {x}
     RL3    {x}
@@ -326,6 +330,15 @@ array set down {
     MS2    {s3}
     SF     {s3 f1}
 }
+
+# shared nets whose track goes to the top of the channel, next to the row above, because most of their
+# stubs come from there
+set uppermost {d1}
+
+# resistors with their second net on the first segment, and resistors whose segments run right to left,
+# so that the follower gates end at the top, next to the tabs of C3 and CA
+set swapped {RG3B RG5}
+set reversed {RG3B}
 
 # capacitors with the top plate's tab at the left and the bottom plate's at the right
 set flipped {CA}
@@ -340,9 +353,9 @@ set rows {
     {CG1 CG2 CG3 CG4 CG5 CG6 CG7 CG8 RG}
     {N4R M4}
     {PBL MB}
-    {NB2 DNA M2D M2B M2A DNB N1R M1}
+    {NB2 DNA M2B M2A M2D DNB N1R M1}
     {RDI RG3B C3 RL1 RL2 RL3 RL4 CA RG5 RF1 RF2}
-    {NBL NG3 NPC NP MR M3 MS1 MS2 SS2 MS5 M5 SF}
+    {M3 NBL NG3 NPC NP MR MS1 MS2 SS2 MS5 M5 SF}
     {T0 T1 T2 SHN SHC SLN SLC S4HN S4HC S4LN S4LC SJN IN}
     {MP MPC PB1 PB2 PB3 DPA PTT PT0 PT1 PT2 DPB U0 U1 U2 SHP SLP S4HP S4LP IP}
     {RDF RI1 RI2 RI3 RNB RPB RPC RB2 RB3 RO1 RO2 RG3T}
@@ -647,10 +660,14 @@ proc res {name x y} {
     global size device
     lassign $size($name) - w - l
     lassign $device($name) - first second
+    if {$name in $::swapped} {
+        lassign [list $second $first] first second
+    }
     set count [llength $::parts($name)]
     set heads {}
     set right $x
-    foreach inst $::parts($name) {
+    set order [expr {$name in $::reversed ? [lreverse $::parts($name)] : $::parts($name)}]
+    foreach inst $order {
         set found [labels [instance list celldef $inst] {R1 R2}]
         lassign [dict get $found origin] ox oy
         move_to $inst $right $y
@@ -672,6 +689,9 @@ proc res {name x y} {
         }
         lappend heads [concat $head [lindex $b 2]]
         set right [expr {[lindex $b 2] + $::lead + $::gap}]
+    }
+    if {$name in $::reversed} {
+        set heads [lreverse $heads]
     }
     for {set k 0} {$k < $count - 1} {incr k} {
         set side [expr {$k % 2 ? 0 : 2}]
@@ -785,8 +805,12 @@ proc draw_half {} {
         set nets {}
         foreach name [lindex $item 0] {
             if {[info exists ::down($name)]} {
+                set own [lrange $::device($name) 1 end]
+                if {[kind $name] in {nmos pmos}} {
+                    lappend own [expr {[kind $name] eq "nmos" ? "vss" : "vdd"}]
+                }
                 foreach net $::down($name) {
-                    if {$net ni [lrange $::device($name) 1 end]} {
+                    if {$net ni $own} {
                         error "$name has no terminal on $net"
                     }
                     lappend nets $net
@@ -836,7 +860,10 @@ proc draw_half {} {
                 rect $m $x0 [expr {$rail_y - 0.25}] [expr {$x0 + 0.5}] [expr {$rail_y + 0.25}]
                 rect $v [expr {$x0 + 0.1}] [expr {$rail_y - 0.15}] [expr {$x0 + 0.4}] [expr {$rail_y + 0.15}]
             }
+            # the rail goes down with its row's first device
+            set ::current [lindex $line 0]
             terminal $bulk [expr {$x0 + 0.25}] $rail_y 0.4 0
+            set ::current {}
         }
 
         # stubs that go down join the channel below
@@ -849,8 +876,8 @@ proc draw_half {} {
             lset channels end 1 [concat [lindex $channels end 1] $lowered]
         }
 
-        # nets of this line below the shared ones and nets of the line above over them, so that
-        # a stub crosses no other net's stub
+        # nets of this line below the shared ones and nets of the line above over them, so that stubs
+        # of two nets cannot cross, and the uppermost shared nets at the top, where the stubs are checked
         select top cell
         set ty [expr {[lindex [box values] 3] + $margin}]
         set nets {}
@@ -865,10 +892,15 @@ proc draw_half {} {
         foreach net $above {
             if {$net ni $nets} { lappend theirs $net }
         }
+        set middle {}
+        set top {}
+        foreach net $shared {
+            if {$net in $::uppermost} { lappend top $net } else { lappend middle $net }
+        }
 
         # signal nets' tracks are spaced wider, to keep their coupling low
         set tracks {}
-        foreach net [concat $mine $shared $theirs] {
+        foreach net [concat $mine $middle $theirs $top] {
             set tw [expr {[lsearch $wide $net] >= 0 ? $rail : $track}]
             set apart [expr {[lsearch $::signal $net] >= 0 ? 1.2 : $space}]
             set ty [expr {$ty + $apart - $space}]
