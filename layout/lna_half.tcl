@@ -331,9 +331,10 @@ array set down {
     SF     {s3 f1}
 }
 
-# shared nets whose track goes to the top of the channel, next to the row above, because most of their
-# stubs come from there
+# shared nets whose track goes to the top of the channel, next to the row above, or to its bottom, next
+# to the row below, where most of their stubs come from
 set uppermost {d1}
+set lowermost {g3 g5}
 
 # resistors with their second net on the first segment, and resistors whose segments run right to left,
 # so that the follower gates end at the top, next to the tabs of C3 and CA
@@ -892,15 +893,22 @@ proc draw_half {} {
         foreach net $above {
             if {$net ni $nets} { lappend theirs $net }
         }
+        set bottom {}
         set middle {}
         set top {}
         foreach net $shared {
-            if {$net in $::uppermost} { lappend top $net } else { lappend middle $net }
+            if {$net in $::lowermost} {
+                lappend bottom $net
+            } elseif {$net in $::uppermost} {
+                lappend top $net
+            } else {
+                lappend middle $net
+            }
         }
 
         # signal nets' tracks are spaced wider, to keep their coupling low
         set tracks {}
-        foreach net [concat $mine $middle $theirs $top] {
+        foreach net [concat $bottom $mine $middle $theirs $top] {
             set tw [expr {[lsearch $wide $net] >= 0 ? $rail : $track}]
             set apart [expr {[lsearch $::signal $net] >= 0 ? 1.2 : $space}]
             set ty [expr {$ty + $apart - $space}]
