@@ -560,7 +560,10 @@ proc mos {name x y} {
     set top_y [expr {min($yc + 0.45 * $wf - 0.17, $gy - 0.4)}]
     set bottom_y [expr {$yc - 0.45 * $wf + 0.17}]
 
-    # gate
+    # gate, from the lower bar when its net goes down
+    if {$ng > 1 && !$bare && ![short $name] && [lowered $name $ng_net]} {
+        set gy [expr {2 * $yc - $gy}]
+    }
     set gx0 [expr {[lindex $xs 0] + 0.1}]
     set gx1 [expr {[lindex $xs end] - 0.1}]
     if {$ng == 1} {
