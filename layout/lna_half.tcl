@@ -308,6 +308,7 @@ array set device {
 
 # nets whose stubs go down to the channel below the device's row, so that a net shared with the row
 # below needs no trunk
+# the M2 row sends every net but x down, so that x has the channel above it to itself
 array set down {
     M4     {g4}
     NB2    {vcas sc vss}

@@ -9,6 +9,12 @@ NETS = {
     "out": ("outp", "outn"),
     "M3 gate (g3)": ("xp_xfb_g3", "xn_xfb_g3"),
     "M5 gate (g5)": ("xp_xadd_g5", "xn_xadd_g5"),
+    "M4 gate (g4)": ("xp_xff_g4", "xn_xff_g4"),
+    "M1 drain (d1)": ("xp_xin_d1", "xn_xin_d1"),
+    "f2": ("xp_xfb_f2", "xn_xfb_f2"),
+    "M3 source (s3)": ("xp_xfb_s3", "xn_xfb_s3"),
+    "M5 source (s5)": ("xp_xadd_s5", "xn_xadd_s5"),
+    "M4 drain (d4)": ("xp_xff_d4", "xn_xff_d4"),
 }
 SUPPLIES = ("vss", "vdd")
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}

@@ -85,8 +85,9 @@ each bench runs.
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`. The crossings
 outside CI are recorded in doc/crossings.rst. The pair is drawn and passes DRC and LVS in
-`signoff/lna_pair.toml`, but its wiring costs 1.9 dB of band-edge gain and takes S11 to -7.3 dB at tt, so the
-binding rows still run on the schematic (doc/layout.rst).
+`signoff/lna_pair.toml`. On the extracted pair at tt (`make drawn`) S11 in HG is -9.1 dB, but the wiring and
+the MIM parasitics cost 1.3 dB of band-edge gain and take S11 in LG to -7.8 dB, so the binding rows still run
+on the schematic (doc/layout.rst).
 
 Other figures of the same run, at tt: supply current 22.4 mA (26.9 mW) at code 4, out's DC level 0.61 V (0.56 V at
 ss_cold), I5 0.62 mA per half, input resistance and extra capacitance at 1.5 GHz 48 ohm and 141 to 169 fF in
