@@ -64,24 +64,49 @@ and CA has its tabs swapped left for right to keep its top plate next to RL4.
 Sign-off of the drawn pair
 --------------------------
 
-`signoff/lna_pair.toml` lists the pair with its layout and its schematic (a copy without the estimated wire
-loads, which LVS takes for ideal elements), with corners tt, ss_hot and ff_cold and one row on the pair
-alone, the DC level of the outputs. `signoff run signoff/lna_pair.toml` gives zero DRC errors, an LVS match
-and a capacitance extraction, and out_level is 50.7 % of vdd at tt (50.0 % at ss_hot, 51.3 % at ff_cold).
-The planted layout fault `ibias_strap_missing` leaves the ibias strap out of the pair, and LVS catches it.
+`signoff/lna_pair.toml` lists the pair and the half with their layouts and their schematics, with corners
+tt, ss_hot and ff_cold and one row on the pair alone, the DC level of the outputs. `signoff run
+signoff/lna_pair.toml` gives zero DRC errors, an LVS match and a capacitance extraction of both cells, and
+out_level is OUTLEVEL. The planted layout fault `ibias_strap_missing` leaves the ibias strap out of the pair,
+and LVS catches it.
+
+Extracted netlist
+-----------------
+
+Magic extracts each finger of a multi-finger transistor as a device of its own, 1,854 fingers in the pair
+where the schematic has 130 devices. On that netlist the ac and noise benches took about 235 s each at tt,
+against 16 and 15 s on the netlist that `make extracted` writes. `layout/merge_fingers.py` reads Magic's
+netlist of each cell and writes `build/extracted/lna_merged.spice` and `lna_half_merged.spice`:
+
+* fingers with the same gate, bulk, length and channel nets become one device with the kit's ng and the sums
+  of their widths, junction areas and perimeters, named after the schematic device with those nets
+  (xp_xin_xm1 for Xp, Xin, XM1), with the schematic's drain first;
+* a coupling capacitor under 1 fF between two nets of one half is replaced by a capacitor of its value from
+  each net to vss, and every capacitor between the halves is kept.
+
+signoff/lna.toml lists these netlists as the extraction of lna and lna_half, so every binding row runs on
+them, and the op bench reads the devices by those names.
+
+Magic's fingers carry the kit's post-layout parameters (pre_layout=0) with ng=1 each. With ng=1 the kit's
+model gives each finger about the gate capacitance that a whole device has per finger before layout: M1's
+40 fingers hold 240 fF at its bias, the schematic's device 236 fF, and one device of 40 fingers with the
+post-layout parameters 162 fF. The merged devices therefore take the pre-layout parameters, which keeps the
+gate capacitance of Magic's netlist. At tt the merged netlist gave S11 of -7.55 and -7.22 dB (HG, LG), a least
+HG gain of 11.89 dB and an NF of 3.00 dB on the floorplan before the present one, where Magic's own netlist
+gave -7.33 and -7.07 dB, 11.78 dB and 3.04 dB.
 
 Extracted capacitance
 ---------------------
 
-`make layout-caps` prints the capacitance of each signal net in the netlist that signoff extracts. The table
-gives its figures for one half of the extracted layout as committed with this document. The estimated wire
-loads are the `cparasitic` instances of the schematic.
+`make layout-caps` prints the capacitance of each signal net in Magic's netlist of the pair. The table gives
+its figures for one half of the extracted layout as committed with this document, against the wire loads
+that the schematic estimated before the rows moved onto the extracted pair.
 
 .. list-table::
    :header-rows: 1
 
    * - net
-     - estimated in the schematic
+     - former estimate
      - extracted
      - of which to vss and vdd
    * - in
@@ -135,40 +160,12 @@ kit's MIM model holds. That accounts for about 100 fF of in, 107 fF of g4, 80 fF
 out and 13 fF of each follower gate. The generated devices extracted alone give the metal of their own
 fingers: the M2 array couples x to d1 by 15 fF, and the gate of M4 carries 33 fF to vss.
 
-The binding rows on the extracted pair
---------------------------------------
+Floorplan and the binding rows
+------------------------------
 
-`make drawn` runs the ac, sp and noise benches at tt on the extracted pair with its 150 fF pads
-(`layout/lna_drawn.toml`). The table gives its figures on the layout as committed with this document, against
-the same benches on the schematic.
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - extracted pair (make drawn, tt)
-     - schematic (make results, tt)
-   * - least HG gain over the band and codes
-     - at least 14 dB
-     - 12.39 dB
-     - 13.7 dB
-   * - S11, HG
-     - at most -9 dB
-     - -9.14 dB
-     - -13.6 dB
-   * - S11, LG
-     - at most -9 dB
-     - -7.77 dB
-     - -10.4 dB
-   * - NF, HG, best code
-     - at most 4 dB
-     - 3.05 dB
-     - 3.00 dB
-
-On the extracted pair the gain step is 9.57 to 11.09 dB and the least K is 2.92 in HG and 13.2 in LG.
-S11 in HG holds on the extracted pair, but the gain and S11 in LG do not, so the binding rows of
-`signoff/lna.toml` still run on the schematic, and the drawn pair is listed in `signoff/pending`.
+The present floorplan took S11 at tt from -7.33 to -9.14 dB in HG and from -7.07 to -7.77 dB in LG, and the
+least HG gain from 11.78 to 12.39 dB, on Magic's netlist of each layout at tt (ac, sp and noise benches).
+The figures of every row at every corner on the merged netlist are in the README.
 
 The nets that remain worth a femtofarad were found by adding 20 fF from one net to vss in both halves of
 an extracted netlist of this floorplan and rerunning the sp bench (code 4) and the ac bench (code 0, the
