@@ -9,7 +9,7 @@ IN_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 .PHONY: results test pytest signoff setup crossings
 
 # every bench at tt, then its rows
-results: setup
+results: setup extracted
 	@for bench in $(BENCHES); do \
 	  $(IN_VENV) signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	  cat build/signoff/lna.sim.$$bench/spec/table.md; echo; \

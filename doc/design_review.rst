@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers given only the requirement
 set of cases was worked through the plan later. The first built circuit was then reviewed against its corners
 (R10 to R17), its revision got a fresh review of its plan (V1 to V5), and the circuit as revised got another
 (W findings). Each finding names the bench, row or test that covers it and its result on the schematic in the
-run of `signoff run signoff/lna.toml` whose table the README gives, at tt unless a corner is named. No limit
+full run of `signoff run signoff/lna.toml` at dde3c67, at tt unless a corner is named; a figure said to be
+on the extracted pair comes from the run whose table the README gives. No limit
 was eased.
 
 Findings on the plan
@@ -146,7 +147,8 @@ fault has its failing case in that circuit; the fix column gives what the revisi
      - serious
      - Every MIM's top plate on in, x or out, the capacitors as repeated 30 x 30 um units, M4 narrowed from
        400 to 320 um, R_F retuned for A = 7.3.
-     - rows s11_hg and s11_lg: -10.5 and -9.5 dB at ss_hot
+     - rows s11_hg and s11_lg: -10.5 and -9.5 dB at ss_hot on the schematic, -7.6 and -7.3 dB on the
+       extracted pair (open, doc/failures.rst, "Input match on the extracted pair")
    * - R13
      - HG, tt: NF moved 0.07 dB over the codes and the best code was 7.
      - serious
@@ -172,9 +174,11 @@ fault has its failing case in that circuit; the fix column gives what the revisi
      - The loop bench rebuilt the half by hand; op and power read @-device probes.
      - serious
      - The feedback return `fb` and the servo input `sense` are pins of lna_half, joined in lna, and the loop
-       bench instantiates lna_half with its probes in those breaks.
-     - rows fb_stability and servo_stability: 52.5 and 71.7 deg worst; op and power still read device
-       probes and are listed (op_nets)
+       bench instantiates lna_half, drawn and extracted, with its probes in those breaks. The extracted
+       devices are merged by finger and named after the schematic's (layout/merge_fingers.py), so the op
+       bench reads them on the extracted pair; power reads the supply only.
+     - rows fb_stability and servo_stability on the extracted half: 53.1 and 64.9 deg worst; headroom and
+       power_hg on the extracted pair
    * - R17
      - CI: the two-tone bench ran 6 transients of 120 ns per corner.
      - serious

@@ -256,17 +256,59 @@ A second round in the scratch copy (6 of 26 units, M2's units widened to keep it
 injector sized for I4 less the 2.2 mA bleed, the M4C dump load lowered) gave 14.2 dB at tt and 13.3 dB at
 ss_hot, a step of 9.1 to 11.1 dB, S11 of -10.3 dB (HG) and -10.0 dB (LG) at ss_hot, NF of 3.09 dB at tt and
 3.41 dB at ss_hot, and 48 mV of headroom at ss_hot (the vcas4 feed), all single runs per corner on the
-schematic. It was not adopted in this revision, because the drawn pair follows the committed netlist; it is
-the first step of the next one.
+schematic. It is not adopted: the half it gains leaves the row 2 dB short on the extracted pair, where the least
+HG gain is 12.5 dB at tt and 11.6 dB at ss_hot (out carries about 140 fF of wiring and MIM plates more than
+the schematic did), and it needs a new vcas4 feed for its headroom at ss_hot.
 
 Drawn pair
 ----------
 
 The first drawing could not hold R_F's LG part at 0.4 um, below rppd's least length of 0.5 um (rule
-Rppd.a); it is now 10 x 0.5 um (20 ohm). On the extracted pair the signal nets carry 95 to 254 fF against
+Rppd.a); it is now 10 x 0.5 um (20 ohm). On the extracted pair the signal nets carried 95 to 254 fF against
 10 to 40 fF of estimated wire load, about 100 fF of it on in from the MIM instances themselves, and the
-least HG gain falls from 13.7 to 11.2 dB and S11 to -5.9 dB at tt (doc/layout.rst). The binding rows stay
-on the schematic until a floorplan that keeps in, x and out short is drawn.
+least HG gain fell from 13.7 to 11.2 dB and S11 to -5.9 dB at tt (doc/layout.rst).
+
+Input match on the extracted pair
+---------------------------------
+
+Rows s11_hg and s11_lg hold on the schematic but not on the extracted pair. At the band edge the HG input
+looks like a resistance that rises from 92 to 200 ohm (differential) and about 700 fF per side: the loop gain
+of the shunt feedback falls with x's pole, and x carries the plates of C_3 and C_A with the follower gates
+behind them. In LG, with a fifth of the loop gain, the input holds about 1.1 pF per side at 2.5 GHz (the pad,
+the gates of M1 and M4, and the wiring and MIM plates on in and g4). Each 30 x 30 um MIM unit brings 4.2 fF
+from its top plate and 10.4 fF from its bottom plate to the substrate, which the kit's MIM model leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - S11 HG, LG at tt
+     - S11 HG, LG at ss_hot
+   * - 1
+     - signal devices grouped, MIM runs joined plate to plate (Magic's netlist)
+     - -7.33, -7.07 dB (Magic's netlist)
+     - -5.9, -6.5 dB (merged netlist)
+   * - 2
+     - shared nets routed through the channel between their rows, so x, g3, g5, g4, d1, s3 and f1 need no
+       trunk (x from 74 to 43 fF, g3 from 38 to 21 fF, g5 from 41 to 26 fF)
+     - -9.61, -8.00 dB (merged netlist)
+     - -7.57, -7.25 dB (merged netlist)
+   * - 3
+     - 0.3 pF across RF1, LG part of R_F at 5 ohm with a 1.2 mA LG sink, M5 from 60 to 40 um, on the
+       schematic with 70 % of the first extraction's net capacitance lumped to ground (not adopted)
+     - -10.1, -9.2 dB
+     - -8.5, -7.9 dB
+
+Attempt 3 pays for the match in noise. Every change that lowers the HG input resistance at ss_hot costs
+about 0.15 dB of NF for each dB of S11, because the mismatched input had given up to 2.5 dB of voltage gain
+at 2.5 GHz. With it NF rose from 3.00 to 3.36 dB at tt and from 3.32 to 3.88 dB at ss_hot on the schematic
+with its former wire estimates, and to 4.04 dB at ss_hot with the whole first extraction, over the 4 dB of
+row nf_hg. A larger capacitor across RF1 (18 x 18 um) cost 0.48 dB of NF at 2.4 GHz, a shorter RF1 took NF at
+0.8 GHz to 3.60 dB, R_L at 400 ohm left M2A 20 mV of headroom at ss_hot, and more CF units or the LG sink above
+1.6 mA broke the op bench's settling or headroom. The figures of attempts 1 and 2 on the merged netlist are from full runs of
+signoff/lna.toml (attempt 2: the clean-clone run whose table the README gives). The rows stay in
+signoff/pending with those figures.
 
 Trim optimum at the end of the range
 ------------------------------------

@@ -40,8 +40,8 @@ at the output, where M1's noise cancels when gm4 / gm5 = (2 + b A) / b.
 
 In LG the 23 steered units of both cascodes pass their current to dump loads and the matching injector units
 are switched off, so both paths carry 6/29 of their HG signal. Only bias lines are switched. The step is a
-ratio of unit counts, and it holds between 9.0 and 11.0 dB over the corners of CI, every pair of codes and
-the mismatch samples.
+ratio of unit counts, and on the extracted pair it holds between 9.4 and 11.5 dB over the corners of CI,
+every pair of codes and the mismatch samples.
 
 ## Pins
 
@@ -58,41 +58,42 @@ Mode and trim are static pins decoded by one inverter, so the IP has no logic, n
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` (the run that `make test` makes) on the design files as committed
-with this table. Every figure is from the schematic with estimated wire loads, at tt (1.20 V, 27 C) and, in the last column, the worst of tt, ss_cold (1.14 V, -30 C), ss_hot
-(1.14 V, 90 C) and ff_cold (1.26 V, -30 C). Gain, step, S11, K and IIP3 are the worst over the trim codes that
-each bench runs.
+Figures from `signoff run signoff/lna.toml` (the run that `make test` makes, on a clean clone at the commit
+that adds this table). Every figure is from the extracted pair (Magic's extraction with its fingers merged,
+doc/layout.rst) with 150 fF of pad on each input, at tt (1.20 V, 27 C) and, in the last column, the worst of
+tt, ss_cold (1.14 V, -30 C), ss_hot (1.14 V, 90 C) and ff_cold (1.26 V, -30 C). Gain, step, S11, K and IIP3
+are the worst over the trim codes that each bench runs. The last column gives the worst figure of the same row
+on the schematic with its former wire estimates, from the full run of the revision before the rows moved onto
+the extracted pair (dde3c67).
 
-| row | limit | tt | worst corner | met |
-|---|---|---|---|---|
-| gain_hg: HG gain, pins to mixer load, least over 0.8 to 2.5 GHz and every code | at least 14 dB | 13.7 dB | 12.7 dB, ss_hot | ss_cold and ff_cold only |
-| gain_step: step between modes at 1.5 GHz, over every pair of codes | 8.5 to 11.5 dB | 9.2 to 10.7 dB | 9.0 dB ff_cold, 11.0 dB ss_cold | yes |
-| gain_step_mismatch (own row): the same in 10 fixed-seed samples at tt | 8.5 to 11.5 dB | 9.1 to 10.9 dB | | yes |
-| s11_hg: HG input reflection, mixer load, codes 0, 4, 7 | at most -9 dB | -13.6 dB | -10.5 dB, ss_hot | yes |
-| s11_lg: LG input reflection | at most -9 dB | -10.4 dB | -9.5 dB, ss_hot | yes |
-| nf_hg: HG noise figure, best code, worst over the band | at most 4.0 dB | 3.00 dB | 3.32 dB, ss_hot | yes |
-| nf_hg_mismatch: the same in 10 fixed-seed samples at tt | at most 4.0 dB | 2.98 to 3.05 dB | | yes |
-| iip3_lg: LG IIP3, codes 0, 4, 7 | at least -8 dBm | 6.0 dBm | 4.9 dBm, ss_cold | yes |
-| k_hg, k_lg: least Rollett K, 10 MHz to 10 GHz | above 1 | 2.84, 10.6 | 2.68 ss_cold, 9.67 ff_cold | yes |
-| power_hg: supply power, HG, worse of mid-code and code 7 | at most 30 mW | 28.6 mW | (tt only) | yes |
-| main_tt, main: 1.5 GHz tone gain after the supply ramp | at least 14 dB | 15.8 dB | 15.2 dB, ss_hot | yes |
-| fb_stability: feedback loop phase margin, input open | at least 45 deg | 57 deg | 53 deg, ss_cold | yes |
-| servo_stability: servo phase margin, both modes, codes 0 and 7 | at least 45 deg | 74 deg | 72 deg, ff_cold | yes |
-| headroom (own row): least V_DS - V_DSsat of every device with signal or bias current, codes 4 and 7, both modes | at least 50 mV | 63 mV | 52 mV, ss_hot | yes |
-| trim_centre, trim_centre_mismatch (own rows): best-NF code neither 0 nor 7 | 1 to 6 | 7 | 7 at every corner and sample | no |
-| model_hg, model_lg: model against transistors at 1.5 GHz | at most 0.5 dB | not built | | no |
-| stretch: nf_hg at tt, iip3_lg at tt | 3.0 dB, -3 dBm | 3.00 dB (missed by 0.003 dB), 6.0 dBm | | iip3 only |
+| row | limit | tt | worst corner | met | schematic, worst |
+|---|---|---|---|---|---|
+| gain_hg: HG gain, pins to mixer load, least over 0.8 to 2.5 GHz and every code | at least 14 dB | 12.5 dB | 11.6 dB, ss_hot | no | 12.7 dB |
+| gain_step: step between modes at 1.5 GHz, over every pair of codes | 8.5 to 11.5 dB | 9.6 to 11.1 dB | 9.5 dB ff_cold, 11.5 dB ss_cold | yes | 9.0 to 11.0 dB |
+| gain_step_mismatch (own row): the same in 10 fixed-seed samples at tt | 8.5 to 11.5 dB | 9.4 to 11.3 dB | | yes | 9.1 to 10.9 dB |
+| s11_hg: HG input reflection, mixer load, codes 0, 4, 7 | at most -9 dB | -9.6 dB | -7.6 dB, ss_hot | no | -10.5 dB |
+| s11_lg: LG input reflection | at most -9 dB | -8.0 dB | -7.3 dB, ss_hot | no | -9.5 dB |
+| nf_hg: HG noise figure, best code, worst over the band | at most 4.0 dB | 3.02 dB | 3.51 dB, ss_hot | yes | 3.32 dB |
+| nf_hg_mismatch: the same in 10 fixed-seed samples at tt | at most 4.0 dB | 2.97 to 3.09 dB | | yes | 3.05 dB |
+| iip3_lg: LG IIP3, codes 0, 4, 7 | at least -8 dBm | 6.4 dBm | 5.0 dBm, ss_cold | yes | 4.9 dBm |
+| k_hg, k_lg: least Rollett K, 10 MHz to 10 GHz | above 1 | 2.94, 12.1 | 2.74 ss_cold, 8.65 ff_cold | yes | 2.68, 9.67 |
+| power_hg: supply power, HG, worse of mid-code and code 7 | at most 30 mW | 28.6 mW | (tt only) | yes | 28.6 mW |
+| main_tt, main: 1.5 GHz tone gain after the supply ramp | at least 14 dB | 15.3 dB | 14.6 dB, ss_hot | yes | 15.2 dB |
+| fb_stability: feedback loop phase margin, input open | at least 45 deg | 58 deg | 53 deg, ss_cold | yes | 53 deg |
+| servo_stability: servo phase margin, both modes, codes 0 and 7 | at least 45 deg | 68 deg | 65 deg, ff_cold | yes | 72 deg |
+| headroom (own row): least V_DS - V_DSsat of every device with signal or bias current, codes 4 and 7, both modes | at least 50 mV | 63 mV | 52 mV, ss_hot | yes | 52 mV |
+| trim_centre, trim_centre_mismatch (own rows): best-NF code neither 0 nor 7 | 1 to 6 | 7 | 7 at every corner and sample | no | 7 |
+| model_hg, model_lg: model against transistors at 1.5 GHz | at most 0.5 dB | not built | | no | |
+| stretch: nf_hg at tt, iip3_lg at tt | 3.0 dB, -3 dBm | 3.02 dB, 6.4 dBm | | iip3 only | |
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`. The crossings
-outside CI are recorded in doc/crossings.rst. The pair is drawn and passes DRC and LVS in
-`signoff/lna_pair.toml`. On the extracted pair at tt (`make drawn`) S11 in HG is -9.1 dB, but the wiring and
-the MIM parasitics cost 1.3 dB of band-edge gain and take S11 in LG to -7.8 dB, so the binding rows still run
-on the schematic (doc/layout.rst).
+outside CI are recorded in doc/crossings.rst. The drawn pair and half pass DRC and LVS in
+`signoff/lna_pair.toml`, where out's DC level is 50.7 % of vdd at tt (50.0 % at ss_hot, 51.3 % at ff_cold).
 
-Other figures of the same run, at tt: supply current 22.4 mA (26.9 mW) at code 4, out's DC level 0.61 V (0.56 V at
-ss_cold), I5 0.62 mA per half, input resistance and extra capacitance at 1.5 GHz 48 ohm and 141 to 169 fF in
-HG, 41 ohm and 800 fF in LG (besides the 150 fF pad), and every bias node within 1 mV of its final level
-18 us after the supply ramp starts (28 us at ss_cold).
+Other figures of the same run, at tt: supply power 26.9 mW at code 4, out's DC level 0.61 V (0.56 V at
+ss_cold), I5 0.62 mA per half (0.58 to 0.65 mA over the corners), input resistance and extra capacitance at
+1.5 GHz 50 ohm and 274 to 301 fF in HG, 40 ohm and 990 to 1020 fF in LG (besides the 150 fF pad), and every
+bias node within 1 mV of its final level 18 us after the supply ramp starts (29 us at ss_cold).
 
 ## Use
 
@@ -101,7 +102,7 @@ Two commands serve the design:
 | command | what it does |
 |---|---|
 | `make results` | runs every bench at tt and prints each bench's figures |
-| `make test` | runs the pytest tests of the measurement code, draws the pair, then runs `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (every row on every corner) and `signoff/lna_pair.toml` (DRC, LVS and extraction of the drawn pair) |
+| `make test` | runs the pytest tests of the measurement code, draws and extracts the pair, then runs `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (every row on every corner, on the extracted pair) and `signoff/lna_pair.toml` (DRC, LVS and extraction of the drawn pair and half) |
 
 Both first run `make setup`, which creates `build/venv` with the Python packages pinned in `requirements.txt`
 and is redone when that file changes. `make test` is what CI runs (`.ci/run`, which installs the system
@@ -115,8 +116,9 @@ transient keeps exactly one 50 ns period, the common period of the tones and of 
 after 20 ns of settling.
 
 `make layout` draws the pair into build/layout (it needs Magic and `$PYTHON_EXE` with the klayout module),
-`make layout-png` redraws doc/lna_layout.png, `make layout-caps` prints the extracted capacitance of the signal
-nets, and `make drawn` runs the ac, sp and noise benches on the extracted pair at tt (doc/layout.rst).
+`make extracted` writes the extracted netlists of the pair and the half that the rows run on, `make
+layout-png` redraws doc/lna_layout.png, and `make layout-caps` prints the extracted capacitance of the signal
+nets (doc/layout.rst).
 
 `make crossings` runs the short benches (ac, sp, noise, op and loop) and their rows at the crossings that the
 locked corners leave out, from `crossings/lna_crossings.toml`, and prints each bench's table. CI does not run it.
