@@ -78,7 +78,6 @@ layout-png: $(LAYOUT)/lna.gds
 	klayout -b -r layout/layout_png.py -rd gds=$(LAYOUT)/lna.gds -rd png=$(LAYOUT_PNG) \
 	  -rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-# extracted capacitance of the signal nets, from the netlist that signoff extracts
-layout-caps: layout
-	signoff extract signoff/lna_pair.toml lna
-	python3 layout/net_caps.py build/extracted/lna.spice
+# extracted capacitance of the signal nets, from Magic's netlist of the pair that make extracted leaves
+layout-caps: $(EXTRACTED)/lna_merged.spice
+	python3 layout/net_caps.py $(EXTRACTED)/lna.spice

@@ -2,6 +2,8 @@ import re
 import sys
 from collections import defaultdict
 
+from merge_fingers import number
+
 # signal nets of each half, as Magic names them in the flat netlist of the pair
 NETS = {
     "in": ("inp", "inn"),
@@ -17,7 +19,6 @@ NETS = {
     "M4 drain (d4)": ("xp_xff_d4", "xn_xff_d4"),
 }
 SUPPLIES = ("vss", "vdd")
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 
 total = defaultdict(float)
 grounded = defaultdict(float)
@@ -25,8 +26,7 @@ for line in open(sys.argv[1]):
     fields = line.split()
     if len(fields) < 4 or not re.fullmatch(r"C\w*", fields[0], re.I):
         continue
-    value = fields[3].lower()
-    farads = float(value[:-1]) * SCALE[value[-1]] if value[-1] in SCALE else float(value)
+    farads = number(fields[3])
     first, second = fields[1:3]
     for net, other in ((first, second), (second, first)):
         total[net] += farads
