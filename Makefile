@@ -6,17 +6,17 @@ SIGNOFF_CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 VENV := build/venv
 IN_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: results test pytest signoff setup crossings
+.PHONY: results test pytest signoff setup crossings model sweeps
 
 # every bench at tt, then its rows
-results: setup extracted
+results: setup extracted model
 	@for bench in $(BENCHES); do \
 	  $(IN_VENV) signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	  cat build/signoff/lna.sim.$$bench/spec/table.md; echo; \
 	done
 
 # the short benches at the crossings, each bench's table even where one fails
-crossings: setup extracted
+crossings: setup extracted model
 	@failed=0; for bench in $(CROSSING_BENCHES); do \
 	  $(IN_VENV) signoff sim $(CROSSINGS) $$bench || failed=1; \
 	  cat build/signoff/lna_crossings.sim.$$bench/spec/table.md || failed=1; echo; \
@@ -37,11 +37,30 @@ $(VENV)/requirements.txt: requirements.txt
 pytest: setup
 	$(IN_VENV) python3 -m pytest -q tests
 
-signoff: setup extracted
+signoff: setup extracted model
 	@test -n "$(SIGNOFF_CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@failed=0; for config in $(SIGNOFF_CONFIGS); do \
 	  $(IN_VENV) signoff run $$config || failed=1; \
 	done; exit $$failed
+
+# the Verilog-A model, and the start-up file that lets ngspice load it outside signoff
+MODEL := build/model
+model: $(MODEL)/lna.osdi $(MODEL)/.spiceinit
+
+$(MODEL)/lna.osdi: model/lna.va
+	mkdir -p $(MODEL)
+	openvaf $< -o $@
+
+$(MODEL)/.spiceinit:
+	mkdir -p $(MODEL)
+	printf 'set num_threads=1\nosdi $(CURDIR)/$(MODEL)/lna.osdi\n' > $@
+
+# the model's sweeps at every corner's fit, recorded in doc/sweeps.rst
+sweeps: setup extracted model
+	$(IN_VENV) signoff sim $(CONFIG) model
+	rm -rf build/sweeps
+	SPICE_USERINIT_DIR=$(CURDIR)/$(MODEL) $(IN_VENV) python3 -m lna_measure.sweeps \
+	  --runs build/signoff/lna.sim.model/spec/model --out build/sweeps --doc doc/sweeps.rst
 
 # drawn pair: Magic draws the half and mirrors it, then the resistor layers Magic leaves out are added
 # signoff/lna_pair.toml reads both, and signoff/lna.toml the extracted netlists, so the signoff target builds them first
