@@ -1,6 +1,7 @@
 import argparse
 
 import numpy as np
+import skrf
 
 from lna_measure.wrdata import MeasureError, band_values, check_increasing, read_table, report, run, value_at
 
@@ -11,9 +12,16 @@ LOAD_CAPACITANCE = 100e-15
 ZIN_FREQUENCY = 1.5e9
 PORT_IMPEDANCE = 50.0
 DIFFERENTIAL_IMPEDANCE = 2 * PORT_IMPEDANCE
+PORT_NAMES = ["inp", "inn", "outp", "outn"]
 
-# ports 1, 2 = inp, inn and 3, 4 = outp, outn
-DIFFERENTIAL_MODE = np.array([[1, -1, 0, 0], [0, 0, 1, -1]]) / np.sqrt(2)
+# se2gmm pairs ports 1, 2 and 3, 4 and puts the differential modes first
+DIFFERENTIAL_PORTS = [0, 1]
+
+
+def four_port(frequency, s):
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=PORT_IMPEDANCE)
+    network.port_names = list(PORT_NAMES)
+    return network
 
 
 def read_four_port(path):
@@ -24,47 +32,60 @@ def read_four_port(path):
     for row in range(4):
         for col in range(4):
             s[:, row, col] = table.column(f"S_{row + 1}_{col + 1}")
-    return frequency, s
+    return four_port(frequency, s)
 
 
-def differential_two_port(s):
-    """Differential-mode block of the mixed-mode matrix, 100 ohm reference on both ports."""
-    return DIFFERENTIAL_MODE @ s @ DIFFERENTIAL_MODE.T
+def differential_two_port(network):
+    """Differential-mode block of the mixed-mode network, DIFFERENTIAL_IMPEDANCE on both ports."""
+    mixed = network.copy()
+    common_impedance = PORT_IMPEDANCE / 2
+    mixed.se2gmm(p=2, z0_mm=np.array([DIFFERENTIAL_IMPEDANCE] * 2 + [common_impedance] * 2))
+    sdd = skrf.subnetwork(mixed, DIFFERENTIAL_PORTS)
+    sdd.port_names = ["in", "out"]
+    return sdd
 
 
-def load_reflection(frequency, resistance, capacitance):
-    impedance = resistance / (1 + 2j * np.pi * frequency * resistance * capacitance)
-    return (impedance - DIFFERENTIAL_IMPEDANCE) / (impedance + DIFFERENTIAL_IMPEDANCE)
+def mixer_load(frequency, resistance, capacitance):
+    impedance = resistance / (1 + 2j * np.pi * frequency.f * resistance * capacitance)
+    return skrf.Network.from_z(impedance[:, None, None], frequency=frequency, z0=DIFFERENTIAL_IMPEDANCE)
 
 
-def input_reflection(sdd, gamma_load):
-    s11, s12, s21, s22 = sdd[:, 0, 0], sdd[:, 0, 1], sdd[:, 1, 0], sdd[:, 1, 1]
-    return s11 + s12 * s21 * gamma_load / (1 - s22 * gamma_load)
+def terminate_output(sdd, load):
+    """One-port seen at the input with the load on the output."""
+    return skrf.connect(sdd, 1, load, 0)
 
 
 def rollett_k(sdd):
-    s11, s12, s21, s22 = sdd[:, 0, 0], sdd[:, 0, 1], sdd[:, 1, 0], sdd[:, 1, 1]
-    delta = s11 * s22 - s12 * s21
     with np.errstate(divide="ignore"):
-        return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+        return sdd.stability
 
 
+# scikit-rf has no mu, so it is computed here
 def edwards_sinsky_mu(sdd):
-    s11, s12, s21, s22 = sdd[:, 0, 0], sdd[:, 0, 1], sdd[:, 1, 0], sdd[:, 1, 1]
+    s = sdd.s
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
 
 
+def loaded_input(network, load_resistance=LOAD_RESISTANCE, load_capacitance=LOAD_CAPACITANCE):
+    sdd = differential_two_port(network)
+    loaded = terminate_output(sdd, mixer_load(network.frequency, load_resistance, load_capacitance))
+    return sdd, loaded
+
+
 def measure(path, mode, band_low=BAND_LOW, band_high=BAND_HIGH, load_resistance=LOAD_RESISTANCE,
             load_capacitance=LOAD_CAPACITANCE, zin_frequency=ZIN_FREQUENCY):
-    frequency, s = read_four_port(path)
-    sdd = differential_two_port(s)
-    gamma_in = input_reflection(sdd, load_reflection(frequency, load_resistance, load_capacitance))
+    network = read_four_port(path)
+    frequency = network.f
+    sdd, loaded = loaded_input(network, load_resistance, load_capacitance)
+    gamma_in = loaded.s[:, 0, 0]
 
     s11_db = 20 * np.log10(np.maximum(abs(gamma_in), 1e-15))
     worst_s11 = band_values(frequency, s11_db, band_low, band_high, path).max()
 
-    half_impedance = DIFFERENTIAL_IMPEDANCE / 2 * (1 + gamma_in) / (1 - gamma_in)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        half_impedance = loaded.z[:, 0, 0] / 2
     zin = value_at(frequency, half_impedance, zin_frequency, path)
     if zin == 0:
         raise MeasureError(f"{path}: input is shorted at {zin_frequency:g} Hz")

@@ -105,23 +105,39 @@ def test_loaded_s11_and_k_match_nodal_analysis(feedback_file):
 @pytest.mark.parametrize("fault", ["swapped pairs", "50 ohm reference", "common mode"])
 def test_known_answer_catches_faults(feedback_file, monkeypatch, fault):
     if fault == "swapped pairs":
-        monkeypatch.setattr(sparams, "DIFFERENTIAL_MODE", sparams.DIFFERENTIAL_MODE[::-1])
+        monkeypatch.setattr(sparams, "DIFFERENTIAL_PORTS", sparams.DIFFERENTIAL_PORTS[::-1])
     elif fault == "50 ohm reference":
         monkeypatch.setattr(sparams, "DIFFERENTIAL_IMPEDANCE", 50.0)
     else:
-        monkeypatch.setattr(sparams, "DIFFERENTIAL_MODE", abs(sparams.DIFFERENTIAL_MODE))
+        monkeypatch.setattr(sparams, "DIFFERENTIAL_PORTS", [2, 3])
     s11_error, k_error = known_answer_errors(feedback_file)
     assert abs(s11_error) > 0.1 or abs(k_error) > 1e-3
 
 
-def test_mixed_mode_agrees_with_scikit_rf(feedback_file):
-    import skrf
+def test_mixed_mode_agrees_with_explicit_transform(feedback_file):
+    # ports inp, inn, outp, outn; differential waves (a+ - a-) / sqrt 2 see 100 ohm
+    network = sparams.read_four_port(feedback_file)
+    transform = np.array([[1, -1, 0, 0], [0, 0, 1, -1]]) / np.sqrt(2)
+    sdd = sparams.differential_two_port(network)
+    np.testing.assert_allclose(sdd.z0, 100.0)
+    np.testing.assert_allclose(sdd.s, transform @ network.s @ transform.T, atol=1e-12)
 
-    frequency, s = sparams.read_four_port(feedback_file)
-    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=PORT_IMPEDANCE)
-    network.se2gmm(p=2)
-    np.testing.assert_allclose(network.z0[0, :2], [100, 100])
-    np.testing.assert_allclose(sparams.differential_two_port(s), network.s[:, :2, :2], atol=1e-12)
+
+def test_load_reflection_of_mixer_model(feedback_file):
+    network = sparams.read_four_port(feedback_file)
+    load = sparams.mixer_load(network.frequency, 600.0, 100e-15)
+    impedance = 600 / (1 + 2j * np.pi * network.f * 600 * 100e-15)
+    np.testing.assert_allclose(load.s[:, 0, 0], (impedance - 100) / (impedance + 100), atol=1e-12)
+    assert abs(load.s[0, 0, 0] - 5 / 7) < 1e-3
+
+
+def test_termination_matches_closed_form(feedback_file):
+    sdd = sparams.differential_two_port(sparams.read_four_port(feedback_file))
+    load = sparams.mixer_load(sdd.frequency, 600.0, 100e-15)
+    gamma = load.s[:, 0, 0]
+    s = sdd.s
+    expected = s[:, 0, 0] + s[:, 0, 1] * s[:, 1, 0] * gamma / (1 - s[:, 1, 1] * gamma)
+    np.testing.assert_allclose(sparams.terminate_output(sdd, load).s[:, 0, 0], expected, atol=1e-12)
 
 
 def test_shunt_rc_inputs_give_known_impedance(tmp_path):
@@ -159,10 +175,10 @@ def test_worst_s11_at_band_edge(tmp_path, slope, edge):
 
 
 def test_mu_and_k_agree_on_stability(feedback_file):
-    frequency, s = sparams.read_four_port(feedback_file)
-    sdd = sparams.differential_two_port(s)
+    sdd = sparams.differential_two_port(sparams.read_four_port(feedback_file))
     k = sparams.rollett_k(sdd)
-    delta = abs(sdd[:, 0, 0] * sdd[:, 1, 1] - sdd[:, 0, 1] * sdd[:, 1, 0])
+    s = sdd.s
+    delta = abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
     assert np.array_equal(sparams.edwards_sinsky_mu(sdd) > 1, (k > 1) & (delta < 1))
 
 
