@@ -81,3 +81,18 @@ layout-png: $(LAYOUT)/lna.gds
 # extracted capacitance of the signal nets, from Magic's netlist of the pair that make extracted leaves
 layout-caps: $(EXTRACTED)/lna_merged.spice
 	python3 layout/net_caps.py $(EXTRACTED)/lna.spice
+
+# Touchstone files and the datasheet's plots, from benches on the extracted pair
+# signoff sim exits non-zero for a missed row too, so a run is judged by the data files it leaves
+TOUCHSTONE := build/touchstone
+TOUCHSTONE_RUN := build/signoff/touchstone
+
+.PHONY: touchstone
+
+touchstone: setup extracted
+	$(IN_VENV) signoff sim $(CONFIG) sp --corner tt --samples 0 --out $(TOUCHSTONE_RUN) || \
+	  echo "signoff sim exited non-zero, which a missed row also does: the sp tables are checked next"
+	rm -rf $(TOUCHSTONE)
+	$(IN_VENV) python3 -m lna_measure.touchstone $(TOUCHSTONE_RUN)/spec/sp/tt $(TOUCHSTONE) \
+	  --comment "gingham-lna, extracted pair with 150 fF of pad on each input, corner tt" \
+	  --comment "data from signoff sim $(CONFIG) sp --corner tt"
