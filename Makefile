@@ -96,3 +96,19 @@ touchstone: setup extracted
 	$(IN_VENV) python3 -m lna_measure.touchstone $(TOUCHSTONE_RUN)/spec/sp/tt $(TOUCHSTONE) \
 	  --comment "gingham-lna, extracted pair with 150 fF of pad on each input, corner tt" \
 	  --comment "data from signoff sim $(CONFIG) sp --corner tt"
+
+PLOT_CORNERS := tt,ss_cold,ss_hot,ff_cold
+PLOT_RUN := build/signoff/plots
+SWEEPS := build/sweeps
+SWEEP_FILES := $(foreach name,levels_tt_lg levels_tt_hg band_tt_lg band_tt_hg,$(SWEEPS)/iip3_$(name).csv)
+
+.PHONY: plots
+
+# the IIP3 plots read the model's sweeps, which make sweeps writes
+plots: setup extracted layout-png
+	@missing=0; for file in $(SWEEP_FILES); do \
+	  test -f $$file || { echo "$$file is missing: run make sweeps before make plots" >&2; missing=1; }; \
+	done; exit $$missing
+	$(IN_VENV) signoff sim $(CONFIG) ac noise sp --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOT_RUN) || \
+	  echo "signoff sim exited non-zero, which a missed row also does: the data files are checked next"
+	$(IN_VENV) PYTHONPATH=$(CURDIR) python3 doc/plots.py $(PLOT_RUN)/spec $(SWEEPS)

@@ -20,6 +20,9 @@ xdut vdd 0 inp inn outp outn ibias hg t2 t1 t0 lna
 rload outp outn 600 noisy=0
 cload outp outn 100f
 .control
+set wr_singlescale
+set wr_vecnames
+
 * the trim procedure picks a code per mode, so the step is bounded over every pair of codes
 let hgmin = vector(8)
 let hg15 = vector(8)
@@ -46,6 +49,13 @@ foreach mode 1 0
       let const.hg15[$code] = g15
     else
       let const.lg15[$code] = g15
+    end
+    if $code = 4
+      if $mode = 1
+        wrdata gain_hg_code4.txt gain
+      else
+        wrdata gain_lg_code4.txt gain
+      end
     end
     setplot const
   end

@@ -97,14 +97,16 @@ bias node within 1 mV of its final level 18 us after the supply ramp starts (29 
 
 ## Use
 
-Two commands serve the design:
+Four commands serve the design:
 
 | command | what it does |
 |---|---|
 | `make results` | runs every bench at tt and prints each bench's figures |
+| `make touchstone` | runs the sp bench at tt on the extracted pair and writes, for each mode at mid-code, the single-ended four-port (50 ohm, ports inp, inn, outp, outn) and the differential two-port (100 ohm, outputs unloaded) as Touchstone files into `build/touchstone` |
+| `make plots` | runs the ac, noise and sp benches on the extracted pair at tt, ss_cold, ss_hot and ff_cold, redraws doc/lna_layout.png, and writes the datasheet's plots into `doc/` (gain, HG noise figure at mid-code and trimmed, S11 into the mixer load, and the model's IIP3 sweeps from `build/sweeps`, which `make sweeps` writes). It fails when those files are missing |
 | `make test` | runs the pytest tests of the measurement code, draws and extracts the pair, then runs `signoff run` on every configuration in `signoff/`: `signoff/lna.toml` (every row on every corner, on the extracted pair) and `signoff/lna_pair.toml` (DRC, LVS and extraction of the drawn pair and half) |
 
-Both first run `make setup`, which creates `build/venv` with the Python packages pinned in `requirements.txt`
+Each first runs `make setup`, which creates `build/venv` with the Python packages pinned in `requirements.txt`
 and is redone when that file changes. `make test` is what CI runs (`.ci/run`, which installs the system
 packages that it needs). It needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` sign-off tool, which
 judges every row of the specification over the corners and mismatch samples. The last line that `signoff`
@@ -131,7 +133,7 @@ locked corners leave out, from `crossings/lna_crossings.toml`, and prints each b
 | ff_cold_wcs | ff | 1.26 V | -30 C | wcs |
 
 The measurement code in `lna_measure/` (S-parameter conversion with the mixer termination, Rollett K, noise
-figure, two-tone IIP3) uses numpy and scipy, and its tests compare against scikit-rf. All of them are served
+figure, two-tone IIP3) uses numpy, scipy and scikit-rf, and the plots use matplotlib. All of them are served
 at the pinned versions.
 
 ## Documents
