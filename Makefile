@@ -102,13 +102,15 @@ PLOT_RUN := build/signoff/plots
 SWEEPS := build/sweeps
 SWEEP_FILES := $(foreach name,levels_tt_lg levels_tt_hg band_tt_lg band_tt_hg,$(SWEEPS)/iip3_$(name).csv)
 
-.PHONY: plots
+.PHONY: plots plots-sweeps
 
-# the IIP3 plots read the model's sweeps, which make sweeps writes
-plots: setup extracted layout-png
+# the IIP3 plots read the model's sweeps from make sweeps, so those files are looked for before anything is redrawn
+plots-sweeps:
 	@missing=0; for file in $(SWEEP_FILES); do \
 	  test -f $$file || { echo "$$file is missing: run make sweeps before make plots" >&2; missing=1; }; \
 	done; exit $$missing
+
+plots: plots-sweeps setup extracted layout-png
 	$(IN_VENV) signoff sim $(CONFIG) ac noise sp --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOT_RUN) || \
 	  echo "signoff sim exited non-zero, which a missed row also does: the data files are checked next"
 	$(IN_VENV) PYTHONPATH=$(CURDIR) python3 doc/plots.py $(PLOT_RUN)/spec $(SWEEPS)

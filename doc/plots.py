@@ -228,11 +228,11 @@ def main():
     # sweep files first, so a missing one stops the plots before any is rewritten
     for name in ("levels_tt_lg", "levels_tt_hg", "band_tt_lg", "band_tt_hg"):
         read_csv(Path(args.sweeps) / f"iip3_{name}.csv", LEVEL_COLUMNS if "levels" in name else BAND_COLUMNS)
+    print(f"stamped {stamp_layout(args.layout)}")
 
     for plot, source in ((plot_gain, args.runs), (plot_noise_figure, args.runs), (plot_s11, args.runs),
                          (plot_iip3_levels, args.sweeps), (plot_iip3_band, args.sweeps)):
         print(f"wrote {plot(source, args.out)}")
-    print(f"stamped {stamp_layout(args.layout)}")
 
 
 if __name__ == "__main__":
