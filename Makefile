@@ -100,3 +100,36 @@ layout-png: $(LAYOUT)/lna.gds
 # extracted capacitance of the signal nets, from Magic's netlist of the pair that make extracted leaves
 layout-caps: $(EXTRACTED)/lna_merged.spice
 	python3 layout/net_caps.py $(EXTRACTED)/lna.spice
+
+# Touchstone files and the datasheet's plots, from benches on the extracted pair
+# signoff sim exits non-zero for a missed row too, so a run is judged by the data files it leaves
+TOUCHSTONE := build/touchstone
+TOUCHSTONE_RUN := build/signoff/touchstone
+
+.PHONY: touchstone
+
+touchstone: setup extracted
+	$(IN_VENV) signoff sim $(CONFIG) sp --corner tt --samples 0 --out $(TOUCHSTONE_RUN) || \
+	  echo "signoff sim exited non-zero, which a missed row also does: the sp tables are checked next"
+	rm -rf $(TOUCHSTONE)
+	$(IN_VENV) python3 -m lna_measure.touchstone $(TOUCHSTONE_RUN)/spec/sp/tt $(TOUCHSTONE) \
+	  --comment "gingham-lna, extracted pair with 150 fF of pad on each input, corner tt" \
+	  --comment "data from signoff sim $(CONFIG) sp --corner tt"
+
+PLOT_CORNERS := tt,ss_cold,ss_hot,ff_cold
+PLOT_RUN := build/signoff/plots
+SWEEPS := build/sweeps
+SWEEP_FILES := $(foreach name,levels_tt_lg levels_tt_hg band_tt_lg band_tt_hg,$(SWEEPS)/iip3_$(name).csv)
+
+.PHONY: plots plots-sweeps
+
+# the IIP3 plots read the model's sweeps from make sweeps, so those files are looked for before anything is redrawn
+plots-sweeps:
+	@missing=0; for file in $(SWEEP_FILES); do \
+	  test -f $$file || { echo "$$file is missing: run make sweeps before make plots" >&2; missing=1; }; \
+	done; exit $$missing
+
+plots: plots-sweeps setup extracted layout-png
+	$(IN_VENV) signoff sim $(CONFIG) ac noise sp --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOT_RUN) || \
+	  echo "signoff sim exited non-zero, which a missed row also does: the data files are checked next"
+	$(IN_VENV) PYTHONPATH=$(CURDIR) python3 doc/plots.py $(PLOT_RUN)/spec $(SWEEPS)
