@@ -115,6 +115,20 @@ The IIP3 rows read the bench `iip3`, which runs codes 0, 4 and 7 one after the o
 transient keeps exactly one 50 ns period, the common period of the tones and of their third-order products,
 after 20 ns of settling.
 
+The production tester trims each mode on its own with `python3 -m lna_measure.trim`. For every code it
+takes the gain from the source EMF by a least-squares sine fit over whole periods of a 1.5 GHz tone after
+settling, and the output noise density at 1.5 GHz with the input terminated in 100 ohm. The noise figure
+estimate is that density over 4 k T0 R_s |gain|^2 (T0 = 290 K, R_s = 100 ohm), and the code of the lowest
+estimate is chosen. The bench `trim` runs this procedure on the extracted pair with a tone of 8.944 mV EMF
+(-40 dBm available), 1 ns of settling and three fitted periods. The noise comes from .noise, because
+ngspice's devices are silent in a transient. Each mode is one ngspice run over the eight codes, which keeps
+a mismatch sample's draw. The bench prints the chosen code, its noise figure worst over 0.8 to 2.5 GHz and
+the trim loss against the best of the eight codes, which the project's own rows `trim_loss_hg`,
+`trim_loss_lg` and their mismatch rows hold to at most 0.1 dB. In `signoff sim signoff/lna.toml trim` on the
+extracted pair, at the four corners of CI and in 10 fixed-seed samples at tt, it chooses code 7 in both
+modes, which is also the best code, so the loss is 0. Its estimate lies within 0.002 dB of the .noise
+figure at 1.5 GHz.
+
 `make layout` draws the pair into build/layout (it needs Magic and `$PYTHON_EXE` with the klayout module),
 `make extracted` writes the extracted netlists of the pair and the half that the rows run on, `make
 layout-png` redraws doc/lna_layout.png, and `make layout-caps` prints the extracted capacitance of the signal
