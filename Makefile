@@ -1,5 +1,5 @@
 CONFIG := signoff/lna.toml
-BENCHES := ac sp noise iip3 power tran loop op
+BENCHES := ac sp noise iip3 power tran loop op model trim
 CROSSINGS := crossings/lna_crossings.toml
 CROSSING_BENCHES := ac sp noise op loop
 SIGNOFF_CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
@@ -8,12 +8,12 @@ IN_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
 .PHONY: results test pytest signoff setup crossings model sweeps
 
-# every bench at tt, then its rows
+# every bench at tt, then its rows, each bench's table even where one misses
 results: setup extracted model
-	@for bench in $(BENCHES); do \
-	  $(IN_VENV) signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	  cat build/signoff/lna.sim.$$bench/spec/table.md; echo; \
-	done
+	@failed=0; for bench in $(BENCHES); do \
+	  $(IN_VENV) signoff sim $(CONFIG) $$bench --corner tt || failed=1; \
+	  cat build/signoff/lna.sim.$$bench/spec/table.md || failed=1; echo; \
+	done; exit $$failed
 
 # the short benches at the crossings, each bench's table even where one fails
 crossings: setup extracted model
