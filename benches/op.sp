@@ -27,7 +27,7 @@ set watch = ( outp outn inp xdut.xp.x xdut.xp.xff.g4 xdut.xp.xff.so xdut.xp.vinj
 foreach d $path $other
   save @n.xdut.xp_{$d}[vds] @n.xdut.xp_{$d}[vdss] @n.xdut.xp_{$d}[ids]
 end
-save @n.xdut.xn_xadd_xm5.nsg13_lv_nmos[ids] $watch
+save @n.xdut.xn_xadd_xm5.nsg13_lv_nmos[ids] i(vdd) $watch
 
 * hg at code 4 from the operating point, lg from 40 us, code 7 from 80 us, hg again from 120 us
 tran 10n 160u 0 100n
@@ -116,6 +116,14 @@ echo "out dc in hg: $&out_p_hg V (p), $&out_n_hg V (n); in lg: $&out_p_lg V (p),
 compose levels values $&out_p_hg $&out_n_hg $&out_p_lg $&out_n_lg
 let out_dc_v = vecmin(levels)
 
+* supply current of each state over its last 1 us, with the 100 uA that ib draws from vdd
+let supply = -i(vdd)
+let idd_ma = vector(4)
+foreach k 0 1 2 3
+  let at = ends[$k]
+  let idd_ma[$k] = mean(supply[at - 99, at])*1e3
+end
+
 * a drift means the start was no true operating point, so nothing is reported
 if drift_mv < 0.1
   let margin_hg_mv = least[0]
@@ -135,6 +143,14 @@ if drift_mv < 0.1
   echo "i5_p_lg_ma = $&i5_p_lg_ma"
   echo "i5_n_lg_ma = $&i5_n_lg_ma"
   echo "out_dc_v = $&out_dc_v"
+  let idd_hg_code4_ma = idd_ma[0]
+  let idd_lg_code4_ma = idd_ma[1]
+  let idd_lg_code7_ma = idd_ma[2]
+  let idd_hg_code7_ma = idd_ma[3]
+  echo "idd_hg_code4_ma = $&idd_hg_code4_ma"
+  echo "idd_lg_code4_ma = $&idd_lg_code4_ma"
+  echo "idd_hg_code7_ma = $&idd_hg_code7_ma"
+  echo "idd_lg_code7_ma = $&idd_lg_code7_ma"
 else
   echo "error: the circuit drifted $&drift_mv mV in the last 5 us of a state, so no operating point is reported"
 end
