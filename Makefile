@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 VENV := build/venv
 IN_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: results test pytest signoff setup crossings model sweeps
+.PHONY: results test pytest signoff setup crossings model sweeps datasheet
 
 # every bench at tt, then its rows, each bench's table even where one misses
 results: setup extracted model
@@ -61,6 +61,11 @@ sweeps: setup extracted model
 	rm -rf build/sweeps
 	SPICE_USERINIT_DIR=$(CURDIR)/$(MODEL) $(IN_VENV) python3 -m lna_measure.sweeps \
 	  --runs build/signoff/lna.sim.model/spec/model --out build/sweeps --doc doc/sweeps.rst
+
+# the datasheet from the last make test (its signoff run) and make sweeps
+DATASHEET_RUN ?= signoff run signoff/lna.toml at $(shell git describe --always --dirty)
+datasheet: setup
+	$(IN_VENV) PYTHONPATH=$(CURDIR) python3 doc/datasheet.py build/signoff/lna/spec $(SWEEPS) --name "$(DATASHEET_RUN)"
 
 # drawn pair: Magic draws the half and mirrors it, then the resistor layers Magic leaves out are added
 # signoff/lna_pair.toml reads both, and signoff/lna.toml the extracted netlists, so the signoff target builds them first

@@ -322,3 +322,22 @@ was cancelled best near 0.65 of the code-4 current with I5 at 0.42 mA, below the
 the range, and the lowest NF lies at the highest gm4 that the range reaches. Widening the range upward
 costs power at code 7, which is 28.6 mW against the 30 mW row. The row stays in signoff/pending with this
 analysis.
+
+Model block runs too short to settle
+------------------------------------
+
+The model bench's first two-tone run of the transistors settled for 10 ns before its 10 ns window and gave
+an LG IIP3 of 9.5 dBm at tt, against 7.4 dBm from the iip3 bench at mid-code. The coupling and bias networks
+were still moving the operating point inside the window, so the third-order products were not those of the
+settled circuit. The block run now settles for 20 ns, as the iip3 bench does, and gives 7.5 dBm.
+
+Model fit below the band
+------------------------
+
+A fit of the transconductance with two poles and a zero from 0.1 GHz up could not follow the low-frequency
+doublet of the coupling capacitors and the bias resistors, and its error moved the gain at 1.5 GHz. The fit
+now runs over 0.6 to 3.5 GHz, which holds the band with margin, and the model's gain at 1.5 GHz lies within
+0.06 dB of the transistors' at the four corners of CI (doc/sweeps.rst). The cubic coefficient taken from the
+transistors' intercept with the pin voltage alone missed the model's own intercept, because the input network
+divides the source voltage differently at 2.1 GHz, so it is corrected once by a model run to the transistors'
+IIP3.
