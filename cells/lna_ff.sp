@@ -9,7 +9,7 @@ XCG5 in g4 cap_cmim w=30u l=30u
 XCG6 in g4 cap_cmim w=30u l=30u
 XCG7 in g4 cap_cmim w=30u l=30u
 XCG8 in g4 cap_cmim w=30u l=30u
-XRG vg4 g4 vss rhigh w=0.5u l=34u
+XRG vg4 g4 vss rhigh w=0.5u l=17u
 
 * feed-forward device and cascode, 29 units of 8.5 um
 XM4 d4 g4 vss vss sg13_lv_nmos w=320u l=0.13u ng=64
@@ -41,6 +41,11 @@ XCFF ri1 vinj cap_cmim w=12u l=12u
 XCI1 vinj vdd cap_cmim w=30u l=30u
 XCI2 vinj vdd cap_cmim w=30u l=30u
 XCI3 vinj vdd cap_cmim w=30u l=30u
+* start-up clamps across the filter, off near balance
+* without them the filter takes 12 us to slew the injector gates from vdd after the supply ramp, and
+* ngspice's pseudo-transient operating point stops before that at code 7 in ss cold with bcs passives
+XCLD vinj vinj so vss sg13_lv_nmos w=2u l=1u
+XCLU so so vinj vss sg13_lv_nmos w=2u l=1u
 
 * injector, 29 units like the cascode, each part with its own degeneration
 * the servo sets its current to I4; in lg the 23 steered units are turned off, so the other 6 carry

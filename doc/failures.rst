@@ -67,10 +67,65 @@ at 0.8 GHz. A 0.5 pF capacitor on each finger gate filters it. The figure now fa
 Bias settling after the supply ramp
 -----------------------------------
 
-The plan allows 2 us from the end of the supply ramp. The tran bench finds every watched node within 1 mV of
-its final level 19 us after the start at tt. The slowest nodes are the servo output and the follower's gate,
-which follow the servo's dominant pole (400 kohm with 12 pF, about 5 us) and the input bias. The tran bench
-therefore starts its tone at 40 us. This is open and listed.
+The plan allows 2 us from the start of the supply ramp. The injector gate capacitors go to vdd, so vinj
+rises with the supply, the injector starts off, out falls to 0 V and the servo output so sits at its lower
+rail. vinj then discharges through the 1.2 Mohm filter at about 0.3 uA, and the loop only closes 12 us into
+the ramp at tt. The input bias (RB, 36 kohm with C_F and C_G on in), the gate bias of M4 (RG with C_G) and
+the follower gates (RG3B, RG5) settle in 7 to 12 us and ring with a period near 10 us, and the servo follows
+I4 through g4. The tran bench therefore starts its tone at 40 us.
+
+The figures below are from the extracted pair. The scratch rows are single runs of a copy of the tran
+bench's deck without the tone (HG, code 4) on the merged netlist with the change made in it. The kept row
+is from `signoff sim signoff/lna.toml tran` after `make extracted`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - settling to 1 mV (last node)
+     - result
+   * - 0
+     - design before these attempts (tran bench)
+     - 18.5 us tt (so), 28.9 us ss_cold (x)
+     -
+   * - 1
+     - NMOS diodes (2 x 1 um) across the filter in both directions (scratch)
+     - 14.8 us tt (so); vinj within 1 mV from 9.8 us
+     - the servo closes by 2 us, the bias nodes still ring
+   * - 2
+     - attempt 1 and RG at a tenth, 9 kohm (scratch)
+     - 12.7 us tt (x)
+     - not adopted, g4 still follows in through C_G
+   * - 3
+     - attempt 1 and RB at a tenth, 3.6 kohm (scratch)
+     - 9.1 us tt (so)
+     - not adopted, NF at tt from 3.021 to 3.055 dB
+   * - 4
+     - attempts 2 and 3 together (scratch)
+     - 5.3 us tt (so), inp 3.3 us, x 4.1 us, g3 4.7 us
+     - not adopted, same NF cost
+   * - 5
+     - attempt 1 and RB at half, 18 kohm (tran bench on the redrawn pair)
+     - 11.5 us tt, 18.6 us ss_cold
+     - not adopted for its NF (+0.004 dB at tt); this run had the diodes' first drawing, where the servo
+       margin fell to 54.7 deg at ff_cold (next section), and k_lg at ff_cold fell from 8.65 to 2.60, which
+       was not traced further
+   * - 6
+     - the filter resistor removed, so drives vinj directly (loop bench, scratch)
+     - not run
+     - not adopted, the servo crosses at 15 MHz with 20 deg of margin at tt
+   * - 7
+     - attempt 1 and RG at half, 46 kohm (kept, tran bench)
+     - 11.8 us tt, 19.7 us ss_cold, 13.9 us ss_hot, 11.1 us ff_cold
+     - kept for the crossings (next section)
+
+Attempt 6 shows why the resistor is there. The servo amplifier's own output resistance is about 130 kohm, so
+with 7 pF alone its dominant pole moves from 12 kHz to 170 kHz while the DC loop gain stays at 43 dB.
+Speeding up the slew with the diodes leaves the loop and its margins as they were, because the diodes carry
+no current near balance (the servo margin on the kept design is 69.7 deg at tt and 66.8 deg at ff_cold).
+The remaining time is set by the input and gate bias networks, which cannot be made faster without noise on
+the input (attempts 3 to 5). This is open and listed.
 
 Band-edge gain
 --------------
@@ -322,3 +377,108 @@ was cancelled best near 0.65 of the code-4 current with I5 at 0.42 mA, below the
 the range, and the lowest NF lies at the highest gm4 that the range reaches. Widening the range upward
 costs power at code 7, which is 28.6 mW against the 30 mW row. The row stays in signoff/pending with this
 analysis.
+
+Servo operating point at the crossings
+--------------------------------------
+
+At ss_cold_bcs the ac bench found out at 0.16 V in HG at code 7, with the gain at 1.5 GHz at 10.1 dB instead
+of 15.2 dB. ngspice's Newton iteration, gmin stepping and source stepping all failed from the all-zero start
+at that code, and its fallback, a pseudo-transient of 10 us in 100 ns steps, returned its last state as the
+operating point. That state is not a DC solution. A scratch copy of the ac bench's netlist, printed at that
+point, gives the servo's nodes and devices below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node or device
+     - value
+     - state
+   * - out, sf, vo
+     - 0.163 V, 0.082 V, 0.286 V
+     - the servo sees out far below its level
+   * - so, ri1, vinj
+     - 0.9 mV, 0.108 V, 0.326 V
+     - the filter string carries 0.27 uA, while the injector gates leak about 0.1 nA
+   * - P1, P2
+     - 49.5 uA, 0.47 uA (V_GS 0.436 V, V_th 0.481 V)
+     - P1 takes the whole tail, P2 is off
+   * - N2
+     - V_DS 0.9 mV
+     - triode, holds so at the rail
+   * - M4, M4CA and M4CB
+     - V_DS 127 mV (V_DSsat 173 mV), 36 mV (258 mV)
+     - triode, 5.3 mA
+   * - JA, JB
+     - V_DS 0.88 V (V_DSsat 0.20 V), 1.10 and 4.21 mA
+     - saturated, still short of I4 at that gate voltage
+
+Nothing holds this state. The 0.27 uA in the string has no DC path at vinj, so vinj falls at 0.04 V/us
+and out rises once the injector delivers I4. A transient started from that point recomputes its operating
+point and starts at out 0.566 V. The op bench, which reaches code 7 from the settled state of code 4, sees
+the true point. A supply ramp at ss_cold_bcs with the code pins at 7 (a scratch copy of the tran bench without the
+tone) also ends there, with out at 0.566 V, but out only comes within 1 mV after 13.2 us (every node after
+14.5 us). With the fix below the same ramp settles out in 6.1 us and every node in 9.1 us.
+
+At ff_cold_wcs the op bench's drift of 0.100 mV came from so in the last state (HG at code 7, entered from LG
+at code 7), with every other watched node under 14 uV. At the switch to HG the 23 steered cascode units
+turned back to out while vinj still sat at its LG level (0.74 V), so out fell to 36 mV and the servo railed.
+vinj then slewed through the filter for 10 us, and the loop closed with the bias ringing left over (so at
++19, -3.8, +0.8 and -0.2 mV at intervals of 5.5 us). so moves much more than vinj, because it must drive the
+filter's current (R C dvinj/dt with R C near 8.4 us).
+
+The fix has two parts. Two NMOS diodes (2 x 1 um) across the filter, one in each direction, let the servo's
+tail current slew vinj whenever so and vinj are more than a threshold apart, and carry no current near
+balance. RG, the gate resistor of M4, is halved to 46 kohm, which damps the ring that g4 carries into I4. The
+diodes were first drawn in the row of the mode switches, where so ran beside vbp and took 20 fF from it. vbp
+also feeds M4's replica, so that path cost the servo 15 deg of margin at ff_cold (50.3 deg). They now sit
+beside N2, where so keeps its former 3.7 fF to vbp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - ss_cold_bcs, code 7, HG gain at 1.5 GHz
+     - ff_cold_wcs, op drift
+     - result
+   * - 0
+     - design before
+     - 10.1 dB (servo at its rail)
+     - 0.100 mV (no value)
+     -
+   * - 1
+     - diodes across the filter (scratch)
+     - 15.2 dB, Newton converges without the fallback
+     - 0.094 mV
+     - the drift is still at the limit
+   * - 2
+     - diodes and RB at half (scratch)
+     -
+     - 0.0053 mV
+     - not adopted (see attempt 5 of the previous section)
+   * - 3
+     - diodes and RB at a tenth (scratch)
+     -
+     - 0.0001 mV
+     - not adopted, NF +0.035 dB at tt
+   * - 4
+     - diodes and RG at half (scratch, then the redrawn pair)
+     - 15.2 dB, least over the band and codes 12.4 dB (7.8 dB before), step 9.85 to 11.33 dB
+     - 0.021 mV, headroom 69 mV
+     - kept
+
+The kept figures come from `signoff sim crossings/lna_crossings.toml` on the redrawn extracted pair
+(doc/crossings.rst). On the corners of CI the same change gives, against the full run whose table the README
+gives: servo margin 69.7 deg at tt (68 deg before) and 66.8 deg at ff_cold (65), feedback margin 60.5 deg at
+tt and 53.1 deg at ss_cold (58 and 53), NF 3.023 dB at tt and 3.515 dB at ss_hot (3.021 and 3.51), least
+HG gain 12.53 dB at tt and 11.57 dB at ss_hot (12.5 and 11.6), step 9.46 to 11.45 dB (9.5 to 11.5),
+headroom 52.3 mV at ss_hot (52), main 14.61 dB at ss_hot (14.6), HG S11 -9.60 dB at tt and -7.57 dB at ss_hot (-9.6 and -7.6), LG S11
+-7.25 dB at ss_hot (-7.3), k_lg 9.36 at ff_cold (8.65) and power 28.57 mW (28.6). DRC and LVS of the drawn pair
+pass in `signoff run signoff/lna_pair.toml`. The bench runs of CI were made without mismatch samples.
+
+The same fallback still catches the sp bench at ss_cold_bcs. In LG at codes 4 and 7 Newton, gmin stepping and
+source stepping fail there after the codes before them, and the pseudo-transient's end state gives an LG S11
+of -4.5 dB against -7.7 dB at code 0 (-7.7 dB over the codes before the fix). The fallback state has out at 0.19 V, so
+at 1 mV and vinj at 46 mV, and a transient started from it returns to out 0.569 V (code 4) and 0.567 V
+(code 7). An operating point of LG at code 4 from the all-zero start converges directly to 0.569 V, so this
+is again a solver state and not a second solution. This is open.

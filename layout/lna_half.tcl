@@ -41,7 +41,7 @@ array set size {
     CG6    {w 30 l 30}
     CG7    {w 30 l 30}
     CG8    {w 30 l 30}
-    RG     {w 0.5 l 34}
+    RG     {w 0.5 l 17}
     M4     {w 320 l 0.13 ng 64}
     M4CA   {w 51 l 0.13 ng 6}
     M4CB   {w 195.5 l 0.13 ng 23}
@@ -62,6 +62,8 @@ array set size {
     CI1    {w 30 l 30}
     CI2    {w 30 l 30}
     CI3    {w 30 l 30}
+    CLD    {w 2 l 1 ng 1}
+    CLU    {w 2 l 1 ng 1}
     JA     {w 63 l 0.13 ng 12}
     RJA    {w 11.6 l 4}
     JB     {w 241.5 l 0.13 ng 46}
@@ -215,6 +217,8 @@ array set device {
     CI1    {cmim vinj vdd}
     CI2    {cmim vinj vdd}
     CI3    {cmim vinj vdd}
+    CLD    {nmos vinj vinj so}
+    CLU    {nmos so so vinj}
     JA     {pmos out vinj eja}
     RJA    {rppd vdd eja}
     JB     {pmos out vinjb ejb}
@@ -363,7 +367,7 @@ set rows {
     {RDF RI1 RI2 RI3 RNB RPB RPC RB2 RB3 RO1 RO2 RG3T}
     {CI1 CI2 CI3 CFF CJB1 CJB2 CD1I CD1F CVO CBL CV CVH CVL CV4 CV4H CV4L CNB CPB CPC CK0 CK1 CK2}
     {CC1 CC2 CC3 CC4 CC5 CC6}
-    {N2 N1 NB3 DNC M4CD M4CB M4CA DND}
+    {CLD CLU N2 N1 NB3 DNC M4CD M4CB M4CA DND}
     {SJC SJP PTF P1 P2 JB JA}
     {RS2 RJA RJB RS1}
 }
