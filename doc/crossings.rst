@@ -114,6 +114,7 @@ Both loops keep their margins and NF stays below 4 dB at every crossing. The mis
   fallback, not a DC solution. The start-up clamps across the servo filter mend it (doc/failures.rst,
   "Servo operating point at the crossings"), and code 7 now gives 15.2 dB.
 - At ss_cold_bcs the sp bench lands on the same fallback in LG at codes 4 and 7, where S11 reads -4.5 dB.
+  A transient from that state returns to the normal point. Weaker diodes (1 x 4 um) avoid it but fail DRC.
   This is open.
 - At ff_cold_wcs the op bench's drift of 0.100 mV at its 0.1 mV limit came from the servo output after the
   switch from LG to HG. With the clamps and M4's gate resistor halved it is 0.021 mV.

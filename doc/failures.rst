@@ -466,6 +466,11 @@ beside N2, where so keeps its former 3.7 fF to vbp.
      - 15.2 dB, least over the band and codes 12.4 dB (7.8 dB before), step 9.85 to 11.33 dB
      - 0.021 mV, headroom 69 mV
      - kept
+   * - 5
+     - attempt 4 with diodes of 1 x 4 um (scratch, then the redrawn pair)
+     - 12.4 dB least over the band and codes, step 9.85 to 11.33 dB
+     - 0.021 mV
+     - not adopted, the drawn half fails DRC rule M2.b (Metal2 space 0.21 um) at the narrow diodes
 
 The kept figures come from `signoff sim crossings/lna_crossings.toml` on the redrawn extracted pair
 (doc/crossings.rst). On the corners of CI the same change gives, against the full run whose table the README
@@ -474,11 +479,15 @@ tt and 53.1 deg at ss_cold (58 and 53), NF 3.023 dB at tt and 3.515 dB at ss_hot
 HG gain 12.53 dB at tt and 11.57 dB at ss_hot (12.5 and 11.6), step 9.46 to 11.45 dB (9.5 to 11.5),
 headroom 52.3 mV at ss_hot (52), main 14.61 dB at ss_hot (14.6), HG S11 -9.60 dB at tt and -7.57 dB at ss_hot (-9.6 and -7.6), LG S11
 -7.25 dB at ss_hot (-7.3), k_lg 9.36 at ff_cold (8.65) and power 28.57 mW (28.6). DRC and LVS of the drawn pair
-pass in `signoff run signoff/lna_pair.toml`. The bench runs of CI were made without mismatch samples.
+pass in `signoff run signoff/lna_pair.toml`. The bench runs of CI were made without mismatch samples. At tt
+with its 10 samples the step stays within 9.43 to 11.26 dB and NF within 2.97 to 3.09 dB, the trim bench
+picks code 7 in both modes with no loss, and IIP3 in LG is 6.4 dBm at tt and 5.0 dBm at ss_cold.
 
 The same fallback still catches the sp bench at ss_cold_bcs. In LG at codes 4 and 7 Newton, gmin stepping and
 source stepping fail there after the codes before them, and the pseudo-transient's end state gives an LG S11
 of -4.5 dB against -7.7 dB at code 0 (-7.7 dB over the codes before the fix). The fallback state has out at 0.19 V, so
 at 1 mV and vinj at 46 mV, and a transient started from it returns to out 0.569 V (code 4) and 0.567 V
 (code 7). An operating point of LG at code 4 from the all-zero start converges directly to 0.569 V, so this
-is again a solver state and not a second solution. This is open.
+is again a solver state and not a second solution. With the weaker diodes of attempt 5 the sp bench converges
+there at every code (out 0.569 V and 0.567 V at codes 4 and 7), the servo margin is 65.5 deg at ff_cold and
+settling is 11.9 us at tt and 19.7 us at ss_cold, but that drawing fails DRC. This is open.
