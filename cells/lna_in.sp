@@ -4,11 +4,13 @@
 * junction areas and perimeters are computed by the kit model (as = 0) in every cell
 XM1 d1 in vss vss sg13_lv_nmos w=200u l=0.13u ng=40
 
-* cascode, 29 units of 1.97 um
+* cascode, 29 units of 2.66 um
+* wide for a low V_GS, so d1 clears M1's V_DSsat at ff hot 1.14 V while vcas stays within its feed's
+* reach at ss hot
 * 6 units always pass to x, 23 pass to x in hg and to the dump in lg, so lg scales A by 6/29
-XM2A x vcas d1 vss sg13_lv_nmos w=11.82u l=0.13u ng=6
-XM2B x vcash d1 vss sg13_lv_nmos w=45.31u l=0.13u ng=23
-XM2D dump vcasl d1 vss sg13_lv_nmos w=45.31u l=0.13u ng=23
+XM2A x vcas d1 vss sg13_lv_nmos w=15.96u l=0.13u ng=6
+XM2B x vcash d1 vss sg13_lv_nmos w=61.18u l=0.13u ng=23
+XM2D dump vcasl d1 vss sg13_lv_nmos w=61.18u l=0.13u ng=23
 
 * dump load, so the lg units see x's level and split as their width
 XRD vdd dump vss rppd w=4u l=1.6u

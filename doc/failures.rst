@@ -322,3 +322,233 @@ was cancelled best near 0.65 of the code-4 current with I5 at 0.42 mA, below the
 the range, and the lowest NF lies at the highest gm4 that the range reaches. Widening the range upward
 costs power at code 7, which is 28.6 mW against the 30 mW row. The row stays in signoff/pending with this
 analysis.
+
+Input device headroom at fast, hot and low supply
+-------------------------------------------------
+
+At the crossing ff_hot_low (ff, 1.14 V, 90 C, typical passives) the op bench found M1 at 35.6 mV of
+V_DS - V_DSsat in HG (36.0 mV at code 7) against the 50 mV of row headroom. The operating points below are
+from a scratch copy of the op bench on the extracted pair, at the end of the HG state at code 4. Each device
+entry gives V_DS, V_DSsat and V_GS in mV and I_D. PMOS values are source-drain and source-gate, and M2
+is the sum of its six kept and 23 steered units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - ff_hot_low
+     - ss_hot
+     - ss_cold
+   * - M1
+     - 235, 199, 484; 2.98 mA
+     - 254, 184, 585; 2.62 mA
+     - 235, 154, 638; 2.50 mA
+   * - M2
+     - 369, 235, 598; 1.77 mA
+     - 382, 217, 697; 1.52 mA
+     - 447, 184, 731; 1.40 mA
+   * - bleed MB
+     - 905, 387, 748; 1.21 mA
+     - 886, 385, 841; 1.10 mA
+     - 905, 311, 830; 1.09 mA
+   * - PB2, feed of vcas
+     - 307, 132, 234; 29.3 uA
+     - 189, 130, 329; 26.7 uA
+     - 174, 90, 420; 25.4 uA
+   * - NB2, diode of vcas
+     - 710, 304, 710; 29.3 uA
+     - 827, 283, 827; 26.8 uA
+     - 850, 251, 850; 25.4 uA
+   * - PB3, feed of vcas4
+     - 300, 132, 234; 29.3 uA
+     - 183, 130, 329; 26.7 uA
+     - 168, 90, 420; 25.4 uA
+   * - NB3, diode of vcas4
+     - 710, 304, 710; 29.3 uA
+     - 827, 283, 827; 26.7 uA
+     - 851, 251, 851; 25.4 uA
+   * - MPC, diode of the line
+     - 234, 132, 234; 58.0 uA
+     - 329, 130, 329; 54.7 uA
+     - 420, 90, 420; 53.6 uA
+   * - NPC, sink of the line
+     - 906, 234, 407; 58.0 uA
+     - 811, 233, 505; 54.7 uA
+     - 720, 170, 528; 53.6 uA
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - ff_hot_low
+     - ss_hot
+     - ss_cold
+   * - in
+     - 484 mV
+     - 585 mV
+     - 638 mV
+   * - d1
+     - 235 mV
+     - 254 mV
+     - 235 mV
+   * - x
+     - 604 mV
+     - 636 mV
+     - 682 mV
+   * - vcas
+     - 833 mV
+     - 951 mV
+     - 966 mV
+   * - sc, under NB2
+     - 124 mV
+     - 124 mV
+     - 116 mV
+   * - vcas4
+     - 840 mV
+     - 957 mV
+     - 972 mV
+   * - vbpc
+     - 906 mV
+     - 811 mV
+     - 720 mV
+
+d1 is sc plus the difference between the V_GS of NB2 and that of M2. NB2 runs 2.4 times denser than M2,
+and that difference is 111 mV at ff_hot_low against 130 mV at ss_hot, so d1 falls at ff while M1's V_DSsat
+rises with its current and temperature (199 mV against 184 mV). vcas cannot be raised instead, because at
+ss_hot M2 needs 697 mV of V_GS and PB2 is left with 58.6 mV.
+
+The attempts below were judged with the op bench at the four corners of CI and the four crossings. The
+figures of attempts 1 and 3 are from the scratch copy of the op bench with the extracted netlist edited, and
+those of attempts 2 and 4 from `signoff sim` runs of each bench on the pair drawn and extracted with the
+change (`--samples 0`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - M1 at ff_hot_low
+     - outcome
+   * - 1
+     - RB2 replaced by an NMOS on M1's gate line (vbin) in triode, 1 to 6 um at 0.13 um
+     - 17.9 mV (3 um)
+     - dropped
+   * - 2
+     - bleed from 24 to 32 units (1.2 to 1.6 mA)
+     - 61.4 mV
+     - dropped
+   * - 3
+     - NB2 widened to 0.8 and 1.6 um at the same current
+     - -27.3 mV (0.8 um, RB2 as before)
+     - dropped
+   * - 4
+     - M2's units widened from 1.97 to 2.66 um, the same 29 units and their dummies
+     - 62.5 mV
+     - kept
+
+Attempt 1 was meant to make sc follow M1's V_DSsat. The triode device's drop follows its conductance,
+which is higher at ff, so sc came out at 99 mV at ff_hot_low against 115 mV at ss_hot (3 um), the wrong
+way round, and M1 kept 17.9 mV at ff_hot_low against 63.2 mV at ss_hot.
+
+Attempt 2 lowers M2's V_GS by its current, so d1 rises at every corner while vcas and PB2 stay as they are.
+gm2 falls by about a fifth and the pole at d1 with it. The least HG gain went from 11.57 to 11.48 dB at
+ss_hot, S11 in HG from -9.58 to -9.01 dB at ss_cold and from -9.61 to -9.21 dB at tt, the upper gain step
+from 11.45 to 11.49 dB at ss_cold, NF from 3.02 to 3.04 dB at tt and the power from 28.57 to 28.75 mW. Rows
+s11_hg at ss_cold and gain_step were left without margin, so the change was dropped.
+
+Attempt 3 tests whether a diode nearer M2's density removes the fall of d1 at ff. The fall of d1 from
+ss_hot to ff_hot_low was 18.7 mV with NB2 at 0.4 um, 10.1 mV at 0.8 um and 4.7 mV at 1.6 um, but it never
+turned into a rise. The level lost with the density would have to come from a longer RB2, and an rppd drop
+falls at ff_cold with its bcs resistors, where M1 had 54.7 mV.
+
+Attempt 4 lowers M2's V_GS by its width at the same current, which keeps gm2. A scratch sweep of the width
+by 1.25, 1.3, 1.35 and 1.4 gave M1 55.7, 59.2, 62.5 and 65.6 mV at ff_hot_low and S11 in HG at ss_cold of
+-9.51, -9.49, -9.44 and -9.39 dB, so 1.35 was drawn. M1 also draws more current where it had sat near the
+knee (3.14 against 2.98 mA at ff_hot_low), which brings the NF down and the power up. On the pair drawn and
+extracted with the change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row, figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - headroom, least (before, after)
+     - 63.2, 70.7 mV
+     - 78.3, 78.3 mV
+     - 52.3, 52.3 mV
+     - 54.7, 56.7 mV
+   * - M1 alone
+     - 63.2, 89.9 mV
+     - 81.9, 107.7 mV
+     - 69.5, 97.2 mV
+     - 54.7, 81.1 mV
+   * - gain_hg
+     - 12.53, 12.54 dB
+     - 13.00, 12.98 dB
+     - 11.57, 11.56 dB
+     - 13.41, 13.44 dB
+   * - gain_step
+     - 9.63 to 11.12, 9.57 to 11.03 dB
+     - 9.99 to 11.45, 9.92 to 11.36 dB
+     - 9.72 to 11.21, 9.65 to 11.11 dB
+     - 9.46 to 10.86, 9.40 to 10.77 dB
+   * - s11_hg
+     - -9.61, -9.71 dB
+     - -9.58, -9.49 dB
+     - -7.57, -7.54 dB
+     - -11.74, -12.15 dB
+   * - s11_lg
+     - -8.00, -8.28 dB
+     - -8.44, -8.68 dB
+     - -7.25, -7.42 dB
+     - -8.28, -8.66 dB
+   * - k_hg, k_lg
+     - 2.94, 12.1; 2.88, 12.0
+     - 2.74, 11.2; 2.70, 11.1
+     - 2.94, 13.0; 2.89, 12.9
+     - 2.88, 8.65; 2.83, 8.51
+   * - nf_hg
+     - 3.021, 2.996 dB
+     - 2.458, 2.427 dB
+     - 3.512, 3.469 dB
+     - 2.705, 2.704 dB
+   * - fb_stability
+     - 57.6, 56.4 deg
+     - 53.1, 51.0 deg
+     - 57.8, 56.6 deg
+     - 57.5, 56.2 deg
+   * - servo_stability
+     - 68.1, 68.1 deg
+     - 72.8, 72.9 deg
+     - 73.0, 73.0 deg
+     - 64.9, 65.0 deg
+   * - main
+     - 15.29, 15.37 dB
+     - 15.98, 16.03 dB
+     - 14.61, 14.68 dB
+     - 15.85, 15.96 dB
+   * - power_hg
+     - 28.57, 28.76 mW
+     -
+     -
+     -
+
+The least headroom at each corner of CI is still set by other devices (M4 at tt and ff_cold, PB3 at ss_cold
+and ss_hot). M2 itself falls to 91.4 mV at ff_hot_low and 124.3 mV at ss_hot. At the crossings the least
+figure went from 69.6 to 72.4 mV (ss_cold_bcs) and from 58.3 to 64.8 mV (ss_hot_bcs), and M1 has 95.3 mV
+at ff_cold_wcs. The pair passes DRC and LVS, and the planted faults dump_into_x and load_strip_width, whose
+patches now carry the new widths, still fail their rows. The clean run of that fault check gives an LG IIP3 of at least 4.77 dBm (ss_cold),
+a gain step of 9.39 to 11.19 dB and an NF of 2.97 to 3.05 dB over the 10 samples at tt, a trim loss of 0 at
+every corner and sample, and a model error of at most 0.08 dB.
+
+The row stays missed at ff_hot_low, now by M4 at code 7: 46.8 mV in LG and 48.2 mV in HG, with d4 at 268 mV
+against a V_DSsat of 220 mV. Its cascode gate line has the same bind, because PB3 has 52.3 mV at ss_hot,
+the least margin at any corner of CI. Widening M4C in the same way would put its drain capacitance on out,
+whose pole sets the band-edge gain ("Band-edge gain, second series"). This is open.
+
+At ss_cold_bcs the second DC solution of the ac and sp benches moved with this change from code 7 to
+code 4 (doc/crossings.rst, "Misses"), and at ff_cold_wcs the op bench's drift at the servo output rose
+from 0.100 to 0.170 mV. Both were open before.

@@ -5,9 +5,9 @@
 # names from DPA to DND are dummies at the ends of unit arrays, with every terminal on the bulk
 array set size {
     M1     {w 200 l 0.13 ng 40}
-    M2A    {w 11.82 l 0.13 ng 6}
-    M2B    {w 45.31 l 0.13 ng 23}
-    M2D    {w 45.31 l 0.13 ng 23}
+    M2A    {w 15.96 l 0.13 ng 6}
+    M2B    {w 61.18 l 0.13 ng 23}
+    M2D    {w 61.18 l 0.13 ng 23}
     RDI    {w 4 l 1.6}
     CD1I   {w 20 l 20}
     RL1    {w 2 l 9}
@@ -147,8 +147,8 @@ array set size {
 
     DPA    {w 2 l 0.5 ng 2}
     DPB    {w 2 l 0.5 ng 2}
-    DNA    {w 1.97 l 0.13 ng 1}
-    DNB    {w 1.97 l 0.13 ng 1}
+    DNA    {w 2.66 l 0.13 ng 1}
+    DNB    {w 2.66 l 0.13 ng 1}
     DNC    {w 8.5 l 0.13 ng 1}
     DND    {w 8.5 l 0.13 ng 1}
 }
