@@ -52,50 +52,50 @@ Results
      - at least 14 dB
      - 12.4 dB (12.8 dB at mid-code)
      - 11.9 dB
-     - 11.0 dB
-     - 14.1 dB
+     - 11.1 dB
+     - 14.0 dB
    * - gain_step, over every pair of codes
      - 8.5 to 11.5 dB
-     - 9.8 to 11.3 dB
-     - 9.2 to 10.5 dB
-     - 9.7 to 11.2 dB
-     - 9.5 to 11.0 dB
+     - 9.8 to 11.2 dB
+     - 9.1 to 10.4 dB
+     - 9.7 to 11.1 dB
+     - 9.4 to 10.9 dB
    * - s11_hg
      - at most -9 dB
-     - -10.2 dB
-     - -8.4 dB
-     - -8.1 dB
+     - -10.3 dB
+     - -8.6 dB
+     - -8.3 dB
      - -11.6 dB
    * - s11_lg
      - at most -9 dB
-     - -4.5 dB (codes 4 and 7, see below; -7.7 dB at code 0)
-     - -7.5 dB
-     - -6.8 dB
-     - -9.4 dB
+     - -7.9 dB
+     - -7.7 dB
+     - -7.0 dB
+     - -9.8 dB
    * - k_hg, k_lg
      - above 1
-     - 3.1, 12.0
+     - 3.0, 11.8
      - 3.0, 12.5
-     - 3.3, 14.7
-     - 2.6, 9.8
+     - 3.3, 14.6
+     - 2.6, 9.7
    * - nf_hg, best code
      - at most 4.0 dB
-     - 2.72 dB
-     - 3.58 dB
-     - 3.84 dB
-     - 2.35 dB
+     - 2.71 dB
+     - 3.53 dB
+     - 3.79 dB
+     - 2.34 dB
    * - headroom, codes 4 and 7, both modes
      - at least 50 mV
-     - 70 mV
-     - 36 mV (M1)
-     - 58 mV
-     - 69 mV (drift 0.021 mV)
+     - 72 mV
+     - 47 mV (M4, code 7)
+     - 65 mV
+     - 77 mV (drift 0.025 mV)
    * - fb_stability
      - at least 45 deg
+     - 60 deg
      - 63 deg
-     - 66 deg
-     - 70 deg
-     - 52 deg
+     - 67 deg
+     - 50 deg
    * - servo_stability
      - at least 45 deg
      - 67 deg
@@ -112,13 +112,15 @@ Both loops keep their margins and NF stays below 4 dB at every crossing. The mis
 - At ss_cold_bcs the ac bench's operating point at code 7 in HG had the servo at its lower rail (out at
   0.16 V, gain at 1.5 GHz 10.1 dB instead of 15.2 dB). It was the end state of ngspice's pseudo-transient
   fallback, not a DC solution. The start-up clamps across the servo filter mend it (doc/failures.rst,
-  "Servo operating point at the crossings"), and code 7 now gives 15.2 dB.
-- At ss_cold_bcs the sp bench lands on the same fallback in LG at codes 4 and 7, where S11 reads -4.5 dB.
-  A transient from that state returns to the normal point. Weaker diodes (1 x 4 um) avoid it but fail DRC.
-  This is open.
+  "Servo operating point at the crossings"). With the clamps alone the sp bench still landed on the same
+  fallback in LG at codes 4 and 7 (S11 -4.5 dB); with the wider cascode M2 as well, every code of both
+  benches converges to the normal point.
 - At ff_cold_wcs the op bench's drift of 0.100 mV at its 0.1 mV limit came from the servo output after the
-  switch from LG to HG. With the clamps and M4's gate resistor halved it is 0.021 mV.
-- At ff_hot_low M1 carries 10 % more current than at tt while d1 keeps its level, so M1 keeps 36 mV. d1
-  cannot rise, because the feed of M2's gate line (PB2) has 59 mV at ss_hot.
+  switch from LG to HG. With the clamps and M4's gate resistor halved it is 0.025 mV.
+- At ff_hot_low M1 kept 36 mV because d1 could not rise with M1's V_DSsat. The wider cascode M2 gives M1
+  62 mV there (doc/failures.rst, "Input device headroom at fast, hot and low supply"). The least device is now
+  M4 at code 7, with 47 mV in LG and 48 mV in HG. Its cascode's gate line is held the same way, by the feed
+  PB3, which has 52 mV at ss_hot, and widening M4's cascode would add capacitance on out, which already sets
+  the band-edge gain. This is open.
 - S11 misses in LG at all but ff_cold_wcs, and in HG at ff_hot_low and ss_hot_bcs, as on the corners of CI
   (doc/failures.rst, "Input match on the extracted pair").
