@@ -60,6 +60,10 @@ class Run:
         if not (self.spec / "values.csv").is_file():
             raise MeasureError(f"{self.spec}/values.csv is missing: run make test (signoff run) first")
         self.cache = {}
+        self.values = {}
+        with open(self.spec / "values.csv") as handle:
+            for item in csv.DictReader(handle):
+                self.values.setdefault((item["row"], item["where"]), []).append(float(item["value"]))
 
     def figures(self, bench, where):
         key = (bench, where)
@@ -72,6 +76,13 @@ class Run:
         if values is None or len(values) <= index:
             raise MeasureError(f"{bench} at {where} printed no {name}" + (f" #{index + 1}" if index else ""))
         return values[index]
+
+    def judged(self, row, where):
+        """The figures that the run judged for a row at one corner or sample."""
+        values = self.values.get((row, where.replace("_sample_", " sample ")))
+        if not values:
+            raise MeasureError(f"the run judged no {row} at {where}")
+        return values
 
     def best_code(self, where):
         return int(self.one("noise", where, "best_code"))
@@ -97,6 +108,16 @@ def read_table(path):
             raise MeasureError(f"{path}: unparsed line {line!r}")
         rows[cells[0]] = dict(zip(("limit", "worst", "unit", "where", "least", "greatest", "status"), cells[1:]))
     return rows
+
+
+def cell(run, row, where, figure):
+    best = run.best_code(where)
+    mid, trimmed = figure(run, where, best)
+    if mid is None and trimmed is None:
+        return spread(run.judged(row, where))
+    if trimmed is None and figure in MID_ONLY:
+        return f"{number(mid)} at mid-code"
+    return f"{number(mid)} / {number(trimmed)} (code {best})"
 
 
 def number(value, digits=2):
@@ -134,9 +155,13 @@ def power_hg(run, where, best):
     return run.one("power", where, "power_mid_mw"), trimmed
 
 
+MID_ONLY = []
+
+
 def mid_only(bench, name):
     def figure(run, where, best):
         return run.one(bench, where, name), None
+    MID_ONLY.append(figure)
     return figure
 
 
@@ -235,12 +260,7 @@ def per_corner(rows, run):
             if corner not in corners_of(row):
                 cells.append("(tt only)")
                 continue
-            best = run.best_code(corner)
-            mid, trimmed = figure(run, corner, best)
-            if mid is None and trimmed is None:
-                cells.append("as judged above")
-            else:
-                cells.append(f"{number(mid)} / {number(trimmed)} (code {best})")
+            cells.append(cell(run, row["name"], corner, figure))
         lines.append([row["name"], note] + cells)
     return rst_table(header, lines)
 
@@ -252,15 +272,16 @@ def per_sample(rows, run):
         if not row.get("samples"):
             continue
         figure, note = FIGURES[row["name"]]
-        mids, trims, bests = [], [], []
+        mids, trims, bests, judged = [], [], [], []
         for sample in samples_of(row):
             best = run.best_code(sample)
             mid, trimmed = figure(run, sample, best)
             mids.append(mid)
             trims.append(trimmed)
             bests.append(best)
+            judged += run.judged(row["name"], sample)
         if all(value is None for value in mids + trims):
-            lines.append([row["name"], note, "as judged above", "as judged above",
+            lines.append([row["name"], note, "n/a", spread(judged),
                           ", ".join(str(code) for code in sorted(set(bests)))])
         else:
             lines.append([row["name"], note, spread(mids), spread(trims),
@@ -346,7 +367,8 @@ def document(run, sweeps, rows, table, name):
     text += ["Mid-code and trimmed at each corner", "-----------------------------------", "",
              "Each cell gives the figure at mid-code (code 4), then trimmed (the code of lowest HG noise figure at "
              "that corner, in parentheses), from the same run. Where a bench does not run the trimmed code the cell "
-             "says so.", ""]
+             "says so. A row whose figure is already the worst over its codes, or is the code itself, gives the "
+             "figure that the run judged at that corner.", ""]
     text += per_corner(rows, run)
     text += ["Mismatch samples", "----------------", "",
              "Ten fixed-seed mismatch samples at tt, each trimmed to its own best code.", ""]

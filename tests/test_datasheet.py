@@ -49,8 +49,11 @@ def write_run(spec, best=5):
             directory.mkdir(parents=True)
             name = "command.log" if bench in ("model", "trim") else "run.log"
             (directory / name).write_text("\n".join(lines(index / 100)) + "\n")
-    (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
     rows = datasheet.limits([ROOT / "signoff" / "lna.limits.toml", ROOT / "signoff" / "lna.toml"])
+    places = list(CORNERS) + [f"tt sample {index}" for index in range(1, 11)]
+    values = [f"{row['name']},{place},{61.5 if row['name'] == 'headroom' else 1},mV,configured"
+              for row in rows for place in places]
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(values) + "\n")
     table = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
     table += [f"| {row['about'].replace('|', chr(92) + '|')} | x | 1 | dB | tt | 0 | 1 | met |" for row in rows]
     (spec / "table.md").write_text("\n".join(table) + "\n")
@@ -132,6 +135,8 @@ def test_whole_datasheet_is_written(run_folder, tmp_path):
     text = out.read_text()
     assert "signoff run at test" in text
     assert "13.40 / 13.50 (code 5)" in text
+    assert "15.30 at mid-code" in text
+    assert "61.50" in text
     assert "{" not in text
 
 
