@@ -58,42 +58,32 @@ Mode and trim are static pins decoded by one inverter, so the IP has no logic, n
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` (the run that `make test` makes, on a clean clone at the commit
-that adds this table). Every figure is from the extracted pair (Magic's extraction with its fingers merged,
-doc/layout.rst) with 150 fF of pad on each input, at tt (1.20 V, 27 C) and, in the last column, the worst of
-tt, ss_cold (1.14 V, -30 C), ss_hot (1.14 V, 90 C) and ff_cold (1.26 V, -30 C). Gain, step, S11, K and IIP3
-are the worst over the trim codes that each bench runs. The last column gives the worst figure of the same row
-on the schematic with its former wire estimates, from the full run of the revision before the rows moved onto
-the extracted pair (dde3c67).
+doc/datasheet.rst gives every row at mid-code and trimmed, at each corner and in the mismatch samples,
+with the figures for integration and the trim procedure. Its tables come from `signoff run
+signoff/lna.toml` in `make test` on a clean clone at c74c3c8, on the extracted pair (Magic's extraction with
+its fingers merged, doc/layout.rst) with 150 fF of pad on each input. The worst figures of that run over
+tt, ss_cold, ss_hot and ff_cold are below.
 
-| row | limit | tt | worst corner | met | schematic, worst |
-|---|---|---|---|---|---|
-| gain_hg: HG gain, pins to mixer load, least over 0.8 to 2.5 GHz and every code | at least 14 dB | 12.5 dB | 11.6 dB, ss_hot | no | 12.7 dB |
-| gain_step: step between modes at 1.5 GHz, over every pair of codes | 8.5 to 11.5 dB | 9.6 to 11.1 dB | 9.5 dB ff_cold, 11.5 dB ss_cold | yes | 9.0 to 11.0 dB |
-| gain_step_mismatch (own row): the same in 10 fixed-seed samples at tt | 8.5 to 11.5 dB | 9.4 to 11.3 dB | | yes | 9.1 to 10.9 dB |
-| s11_hg: HG input reflection, mixer load, codes 0, 4, 7 | at most -9 dB | -9.6 dB | -7.6 dB, ss_hot | no | -10.5 dB |
-| s11_lg: LG input reflection | at most -9 dB | -8.0 dB | -7.3 dB, ss_hot | no | -9.5 dB |
-| nf_hg: HG noise figure, best code, worst over the band | at most 4.0 dB | 3.02 dB | 3.51 dB, ss_hot | yes | 3.32 dB |
-| nf_hg_mismatch: the same in 10 fixed-seed samples at tt | at most 4.0 dB | 2.97 to 3.09 dB | | yes | 3.05 dB |
-| iip3_lg: LG IIP3, codes 0, 4, 7 | at least -8 dBm | 6.4 dBm | 5.0 dBm, ss_cold | yes | 4.9 dBm |
-| k_hg, k_lg: least Rollett K, 10 MHz to 10 GHz | above 1 | 2.94, 12.1 | 2.74 ss_cold, 8.65 ff_cold | yes | 2.68, 9.67 |
-| power_hg: supply power, HG, worse of mid-code and code 7 | at most 30 mW | 28.6 mW | (tt only) | yes | 28.6 mW |
-| main_tt, main: 1.5 GHz tone gain after the supply ramp | at least 14 dB | 15.3 dB | 14.6 dB, ss_hot | yes | 15.2 dB |
-| fb_stability: feedback loop phase margin, input open | at least 45 deg | 58 deg | 53 deg, ss_cold | yes | 53 deg |
-| servo_stability: servo phase margin, both modes, codes 0 and 7 | at least 45 deg | 68 deg | 65 deg, ff_cold | yes | 72 deg |
-| headroom (own row): least V_DS - V_DSsat of every device with signal or bias current, codes 4 and 7, both modes | at least 50 mV | 63 mV | 52 mV, ss_hot | yes | 52 mV |
-| trim_centre, trim_centre_mismatch (own rows): best-NF code neither 0 nor 7 | 1 to 6 | 7 | 7 at every corner and sample | no | 7 |
-| model_hg, model_lg: model against transistors at 1.5 GHz | at most 0.5 dB | not built | | no | |
-| stretch: nf_hg at tt, iip3_lg at tt | 3.0 dB, -3 dBm | 3.02 dB, 6.4 dBm | | iip3 only | |
+| row | limit | worst | met |
+|---|---|---|---|
+| gain_hg: HG gain, pins to mixer load, least over 0.8 to 2.5 GHz and every code | at least 14 dB | 11.55 dB at ss_hot (12.54 dB at tt) | no |
+| gain_step, and in 10 mismatch samples | 8.5 to 11.5 dB | 9.40 to 11.36 dB, samples 9.37 to 11.17 dB | yes |
+| s11_hg, s11_lg: input reflection into the mixer load | at most -9 dB | -7.54 dB and -7.42 dB at ss_hot | no |
+| nf_hg: HG noise figure, trimmed, worst over the band, and in the samples | at most 4.0 dB | 3.47 dB at ss_hot (3.00 dB at tt), samples 2.96 to 3.05 dB | yes |
+| iip3_lg: LG IIP3 at codes 0, 4, 7 | at least -8 dBm | 4.78 dBm at ss_cold | yes |
+| k_hg, k_lg | above 1 | 2.70, 9.21 | yes |
+| power_hg (tt) | at most 30 mW | 28.76 mW at code 7 | yes |
+| model_hg, model_lg: model against transistors at 1.5 GHz | at most 0.5 dB | 0.08 dB, 0.05 dB | yes |
+| main_tt, main: tone gain after the supply ramp | at least 14 dB | 14.68 dB at ss_hot | yes |
+| fb_stability, servo_stability | at least 45 deg | 51.1 deg, 66.9 deg | yes |
+| headroom (own row) | at least 50 mV | 52.3 mV at ss_hot | yes |
+| trim_centre, trim_centre_mismatch | code 1 to 6 | 7 at every corner and sample | no |
+| trim_loss rows (own rows), both modes, corners and samples | at most 0.1 dB | 0 | yes |
 
-The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`. The crossings
-outside CI are recorded in doc/crossings.rst. The drawn pair and half pass DRC and LVS in
-`signoff/lna_pair.toml`, where out's DC level is 50.7 % of vdd at tt (50.0 % at ss_hot, 51.3 % at ff_cold).
-
-Other figures of the same run, at tt: supply power 26.9 mW at code 4, out's DC level 0.61 V (0.56 V at
-ss_cold), I5 0.62 mA per half (0.58 to 0.65 mA over the corners), input resistance and extra capacitance at
-1.5 GHz 50 ohm and 274 to 301 fF in HG, 40 ohm and 990 to 1020 fF in LG (besides the 150 fF pad), and every
-bias node within 1 mV of its final level 18 us after the supply ramp starts (29 us at ss_cold).
+The rows that are missed stand in `signoff/pending` with their attempts in doc/failures.rst. The drawn pair
+and half pass DRC and LVS in `signoff/lna_pair.toml`, and the three planted faults are caught. The crossings
+outside CI are recorded in doc/crossings.rst, and the model's sweeps in doc/sweeps.rst. The whole of `.ci/run`
+took 11 minutes on this machine.
 
 ## Use
 
