@@ -922,3 +922,192 @@ whose pole sets the band-edge gain ("Band-edge gain, second series"). This is op
 At ss_cold_bcs the second DC solution of the ac and sp benches moved with this change from code 7 to
 code 4 (doc/crossings.rst, "Misses"), and at ff_cold_wcs the op bench's drift at the servo output rose
 from 0.100 to 0.170 mV. Both were open before.
+
+Feed-forward device headroom at fast, hot and low supply
+--------------------------------------------------------
+
+At the crossing ff_hot_low the op bench finds M4 at 46.8 mV of V_DS - V_DSsat in LG and 48.2 mV in HG, both
+at code 7, against the 50 mV of row headroom. The figures in this section are from scratch edits of the
+extracted pair, run in a scratch copy of the op bench with ngspice, and from a scratch copy of the ac bench at
+ss_hot. The unedited netlist gives the same least margins as `signoff sim` at all five corners. The operating
+points below are at the end of each code-7 state. Each device entry gives V_DS, V_DSsat and V_GS in mV and
+I_D. PMOS values are source-drain and source-gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - ff_hot_low, HG
+     - ff_hot_low, LG
+     - ss_hot, HG
+     - ss_hot, LG
+   * - M4
+     - 268, 220, 529; 7.67 mA
+     - 267, 220, 529; 7.65 mA
+     - 286, 203, 625; 6.63 mA
+     - 287, 203, 625; 6.64 mA
+   * - M4CA, kept units
+     - 314, 233, 572; 1.59 mA
+     - 313, 234, 573; 1.61 mA
+     - 281, 217, 671; 1.37 mA
+     - 280, 217, 670; 1.36 mA
+   * - M4CB, steered to out
+     - 314, 233, 572; 6.08 mA
+     - off
+     - 281, 217, 671; 5.26 mA
+     - off
+   * - M4CD, steered to the dump load
+     - off
+     - 293, 234, 573; 6.05 mA
+     - off
+     - 299, 217, 670; 5.28 mA
+   * - PB3, feed of vcas4
+     - 300, 132, 234; 29.3 uA
+     - same
+     - 183, 130, 329; 26.7 uA
+     - same
+   * - NB3, diode of vcas4
+     - 710, 304, 710; 29.3 uA
+     - same
+     - 827, 283, 827; 26.7 uA
+     - same
+   * - MPC, diode of the line
+     - 234, 132, 234; 58.0 uA
+     - same
+     - 329, 130, 329; 54.7 uA
+     - same
+   * - NPC, sink of the line
+     - 906, 234, 407; 58.0 uA
+     - same
+     - 811, 233, 505; 54.7 uA
+     - same
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - ff_hot_low, HG
+     - ff_hot_low, LG
+     - ss_hot, HG
+     - ss_hot, LG
+   * - d4
+     - 268 mV
+     - 267 mV
+     - 286 mV
+     - 287 mV
+   * - out
+     - 582 mV
+     - 580 mV
+     - 568 mV
+     - 568 mV
+   * - vcas4
+     - 840 mV
+     - 840 mV
+     - 957 mV
+     - 957 mV
+   * - vcas4h, vcas4l
+     - 840, 0 mV
+     - 0, 840 mV
+     - 957, 0 mV
+     - 0, 957 mV
+   * - sc4, under NB3
+     - 130 mV
+     - 130 mV
+     - 130 mV
+     - 130 mV
+   * - dump
+     - 1140 mV
+     - 560 mV
+     - 1140 mV
+     - 586 mV
+
+The mode switches of vcas4h and vcas4l carry no DC current. The pass devices sit at V_DS 0, and the clamp
+holds the unused line at vss, so the lines follow vcas4 exactly. d4 is vcas4 less the V_GS of M4C. NB3 runs
+about three times denser than M4C, so the difference between their V_GS is 138 mV at ff_hot_low against 156
+mV at ss_hot, while the V_DSsat of M4 rises from 203 to 220 mV with its current (6.63 against 7.67 mA). At
+ss_hot M4 keeps 83 mV, but M4CA keeps 64 mV and PB3 52.3 mV, so vcas4 cannot rise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - ff_hot_low
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - least HG gain at ss_hot
+   * - 0
+     - design before
+     - 46.8 mV (M4)
+     - 70.7 mV
+     - 78.3 mV
+     - 52.3 mV
+     - 56.7 mV
+     - 11.55 dB
+   * - 1
+     - M4CA, M4CB and M4CD 20 % wider
+     - 39.2 mV (M4CD), M4 66.0 mV
+     - 89.8 mV
+     - 78.3 mV
+     - 49.8 mV (M4CA)
+     - 75.4 mV
+     - 11.41 dB
+   * - 2
+     - M4CA, M4CB and M4CD 8 % wider
+     - 50.7 mV (M4CD), M4 55.1 mV
+     - 78.9 mV
+     - 78.3 mV
+     - 52.3 mV
+     - 64.6 mV
+     - 11.50 dB
+   * - 3
+     - attempt 2 and the dump load RD from 3.4 to 3.3 um
+     - 52.6 mV (servo N1), M4 56.0 mV
+     - 78.9 mV
+     - 78.3 mV
+     - 52.3 mV
+     - 64.6 mV
+     - 11.50 dB
+   * - 4
+     - RB3 replaced by an NMOS of 2 x 0.13 um with its gate on vg4
+     - 30.0 mV (M4)
+     - 67.1 mV
+     - 27.0 mV (PB3)
+     - 0.1 mV (PB3)
+     - 40.4 mV
+     -
+   * - 5
+     - MPC, PB2 and PB3 twice as wide at the same currents
+     - 48.7 mV (M4)
+     - 73.0 mV
+     - 75.6 mV
+     - 50.8 mV (PB3)
+     - 57.8 mV
+     -
+
+Each headroom figure is the least of the op bench over both modes and codes 4 and 7. The gain is row
+gain_hg's figure, least over the band and every code, which lies at 2.5 GHz. At code 7 the gain at 2.5 GHz
+goes from 12.10 dB to 11.99 dB (attempt 1) and 12.06 dB (attempts 2 and 3).
+
+Attempts 1 to 3 lower the V_GS of M4C at the same current, so d4 rises. A width of 1.2 moved d4 by 20 mV,
+more than M4 needs. M4CA then lost its margin at ss_hot, and M4CD lost it against the dump level in LG. With
+8 % the extra drain and wiring capacitance on out costs 0.056 dB of least HG gain at ss_hot, and the gain
+step at ss_hot moves from 9.65 to 11.11 dB to 9.51 to 11.03 dB. A dump load 3 % shorter raises dump by about
+14 mV in LG and gives M4CD 64.3 mV at ff_hot_low, with the step at ss_hot at 9.57 to 11.06 dB. The least
+margin at ff_hot_low is then set by the servo's load N1, which already had 52.6 mV at code 4.
+
+Attempt 4 was meant to make sc4 follow the V_DSsat of M4. The device sits near the edge of saturation, so its
+drop is steep in its width (261 mV at 1.5 um and 109 mV at 2 um at ff_hot_low). It also falls with the code,
+because vg4 rises with I4 while the line current does not. At 2 um sc4 was 109 mV at ff_hot_low against 134
+mV at ss_hot at code 7, and 138 against 180 mV at code 4, the wrong way round.
+
+Attempt 5 tests whether PB3 can gain room in deeper weak inversion. Its V_DSsat only went from 130.4 to 127.7
+mV at ss_hot, which is near the weak-inversion floor of about four thermal voltages, and its current rose by
+1.5 %, which raised vcas4 by 4 mV. PB3 then kept 50.8 mV.
+
+Attempt 3 is the most promising one. At ss_cold the scratch ac bench gives a least HG gain of 12.92 dB
+(12.97 dB before) and a gain step of 9.84 to 11.31 dB (9.92 to 11.36 dB). It was not drawn, and the sp, noise,
+loop and tran benches were not run on it, so it is not adopted. Its cost must be judged on the drawn pair, in
+particular row s11_hg at ss_cold, and it deepens the miss of row gain_hg. This is open.
