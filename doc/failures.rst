@@ -1112,7 +1112,8 @@ Attempt 3 is the most promising one. At ss_cold the scratch ac bench gives a lea
 ss_cold gives S11 of -9.54 dB in HG and -8.70 dB in LG (-9.49 and -8.67 dB), and a least K of 2.64 in HG and
 11.0 in LG (2.70 and 11.1), worst over codes 0, 4 and 7. A scratch copy of the noise bench at ss_hot gives
 an HG noise figure of 3.453 dB at the best code, 7 (3.471 dB), and M4 there draws 0.8 % more current with
-its larger V_DS. A scratch copy of the loop bench gives a feedback margin of 51.1 deg at ss_cold and 59.1 deg at ff_cold
-(51.1 and 59.0 deg) and a servo margin of 74.7 deg at ss_cold and 66.7 deg at ff_cold (74.7 and 66.9 deg).
+its larger V_DS. A scratch copy of the loop bench gives a feedback margin of 51.1 deg at ss_cold and 59.1
+deg at ff_cold (51.1 and 59.0 deg) and a servo margin of 74.7 deg at ss_cold and 66.7 deg at ff_cold (74.7
+and 66.9 deg).
 It was not drawn, and the tran bench was not run on it, so it is not adopted. Its cost must be judged on the
 drawn pair, and it deepens the miss of row gain_hg. This is open.
