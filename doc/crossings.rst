@@ -121,6 +121,7 @@ Both loops keep their margins and NF stays below 4 dB at every crossing. The mis
   62 mV there (doc/failures.rst, "Input device headroom at fast, hot and low supply"). The least device is now
   M4 at code 7, with 47 mV in LG and 48 mV in HG. Its cascode's gate line is held the same way, by the feed
   PB3, which has 52 mV at ss_hot, and widening M4's cascode would add capacitance on out, which already sets
-  the band-edge gain. This is open.
+  the band-edge gain. Five attempts on scratch edits of the extracted pair are recorded in doc/failures.rst,
+  "Feed-forward device headroom at fast, hot and low supply". This is open.
 - S11 misses in LG at all but ff_cold_wcs, and in HG at ff_hot_low and ss_hot_bcs, as on the corners of CI
   (doc/failures.rst, "Input match on the extracted pair").
