@@ -5,6 +5,7 @@ import re
 import tomllib
 from pathlib import Path
 
+from lna_measure.sweeps import compression_point
 from lna_measure.wrdata import MeasureError, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,11 +72,11 @@ class Run:
             self.cache[key] = read_figures(self.spec / bench / where)
         return self.cache[key]
 
-    def one(self, bench, where, name, index=0):
+    def one(self, bench, where, name):
         values = self.figures(bench, where).get(name)
-        if values is None or len(values) <= index:
-            raise MeasureError(f"{bench} at {where} printed no {name}" + (f" #{index + 1}" if index else ""))
-        return values[index]
+        if not values:
+            raise MeasureError(f"{bench} at {where} printed no {name}")
+        return values[0]
 
     def judged(self, row, where):
         """The figures that the run judged for a row at one corner or sample."""
@@ -126,7 +127,7 @@ def number(value, digits=2):
     return f"{value:.{digits}f}"
 
 
-# mid-code and trimmed figure of each row at one corner or sample: (mid, trimmed, note)
+# mid-code and trimmed figure of each row at one corner or sample, None where not run
 def gain_hg(run, where, best):
     values = run.figures("ac", where)["gmin"]
     return values[MID_CODE], values[best]
@@ -294,13 +295,8 @@ def compression(sweeps, corner, mode):
     if not path.is_file():
         raise MeasureError(f"{path} is missing: run make sweeps")
     with open(path) as handle:
-        data = [(float(item["pin_dbm"]), float(item["gain_db"])) for item in csv.DictReader(handle)]
-    drop = [data[0][1] - gain for _, gain in data]
-    for index in range(1, len(data)):
-        if drop[index] >= 1.0:
-            fraction = (1.0 - drop[index - 1]) / (drop[index] - drop[index - 1])
-            return data[index - 1][0] + fraction * (data[index][0] - data[index - 1][0])
-    raise MeasureError(f"{path}: the gain never falls 1 dB")
+        rows = [(float(item["pin_dbm"]), float(item["gain_db"])) for item in csv.DictReader(handle)]
+    return compression_point(rows)
 
 
 def integrator(run, sweeps):

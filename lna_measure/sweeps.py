@@ -65,9 +65,11 @@ def level_sweep(directory, mode):
 
 
 def compression_point(rows):
-    """Input level where the one-tone gain has fallen 1 dB below its value at the lowest level."""
+    """Input level where the one-tone gain has fallen 1 dB below its value at the lowest level.
+
+    Each row starts with the input level and ends with the gain."""
     levels = np.array([row[0] for row in rows], dtype=float)
-    gains = np.array([row[3] for row in rows])
+    gains = np.array([row[-1] for row in rows])
     drop = gains[0] - gains
     above = np.nonzero(drop >= 1.0)[0]
     if len(above) == 0:
