@@ -155,8 +155,7 @@ def block_fit(directory, mode):
     nout = density / (2 * abs(check_impedance) ** 2)
 
     # cubic from the two-tone intercept
-    tone = iip3.two_tone(directory / f"model_tone_{mode}.txt", TONE_EMF, TONE_SETTLE, TONES, TONE_PERIOD)
-    intercept = iip3.intercept(tone)
+    intercept = tone_intercept(directory, "model_", mode)
     input_transfer = value_at(frequency, differential, np.mean(TONES), str(gain_path))
     c3 = cubic_from_intercept(intercept, input_transfer)
 
@@ -212,9 +211,8 @@ def noise_figure_db(directory, prefix, mode, at=CHECK_FREQUENCY):
     return 10 * np.log10(1 + own / source)
 
 
-def model_intercept(directory, mode):
-    tone = iip3.two_tone(Path(directory) / f"model_check_tone_{mode}.txt", TONE_EMF, TONE_SETTLE, TONES,
-                         TONE_PERIOD)
+def tone_intercept(directory, prefix, mode):
+    tone = iip3.two_tone(Path(directory) / f"{prefix}tone_{mode}.txt", TONE_EMF, TONE_SETTLE, TONES, TONE_PERIOD)
     return iip3.intercept(tone)
 
 
@@ -228,9 +226,7 @@ def compare(directory, mode):
         _, frequency, differential, output = read_gain(path)
         curves[view] = (gain_db(frequency, differential, output, CHECK_FREQUENCY, str(path)),
                         band_minimum_db(frequency, differential, output, str(path)),
-                        noise_figure_db(directory, prefix, mode))
-        tone = iip3.two_tone(directory / f"{prefix}tone_{mode}.txt", TONE_EMF, TONE_SETTLE, TONES, TONE_PERIOD)
-        curves[view] += (iip3.intercept(tone),)
+                        noise_figure_db(directory, prefix, mode), tone_intercept(directory, prefix, mode))
     transistors, model = curves["transistors"], curves["model"]
     results[f"err_{mode}_db"] = abs(model[0] - transistors[0])
     results[f"gain_{mode}_15_db"] = transistors[0]
@@ -280,7 +276,7 @@ def main():
         # the cubic acts ahead of the poles, so one run of the model corrects it to the transistors' intercept
         simulate(join_deck(CHECK_DECK, None, None), args.directory, "model_check")
         for mode in MODES:
-            first = model_intercept(args.directory, mode)
+            first = tone_intercept(args.directory, "model_check_", mode)
             parameters[mode]["c3"] *= 10 ** ((first - figures[mode]["intercept"]) / 10)
             results[f"c3_{mode}_per_v2"] = parameters[mode]["c3"]
         write_parameters(Path(args.directory) / "model_params.sp", parameters)
