@@ -9,6 +9,7 @@ XCG5 in g4 cap_cmim w=30u l=30u
 XCG6 in g4 cap_cmim w=30u l=30u
 XCG7 in g4 cap_cmim w=30u l=30u
 XCG8 in g4 cap_cmim w=30u l=30u
+* about 46 kohm, short enough that g4 settles with the servo after a mode switch at ff cold
 XRG vg4 g4 vss rhigh w=0.5u l=17u
 
 * feed-forward device and cascode, 29 units of 8.5 um
