@@ -6,10 +6,11 @@ from pathlib import Path
 # Magic extracts each finger of a multi-finger device as a transistor of its own, so the pair has about
 # 1,900 PSP instances and 2,700 capacitors where the schematic has about 200 devices, and a transient
 # runs tens of times slower. This writes the same circuit in the schematic's terms: fingers with the same
-# gate, bulk, length and channel nets become one device with the kit's ng and summed width and junction
-# areas, named after the schematic device whose nets it has (xp_xin_xm1 for Xp/Xin/XM1), and coupling
-# capacitors under a threshold between nets of one half are grounded at both ends. Wiring capacitance
-# larger than the threshold, and every capacitor between the halves, is kept as extracted.
+# gate, bulk, length and channel nets become one device of the finger's width with m set to their count
+# and the fingers' mean junction areas, named after the schematic device whose nets it has (xp_xin_xm1
+# for Xp/Xin/XM1), and coupling capacitors under a threshold between nets of one half are grounded at both
+# ends. Wiring capacitance larger than the threshold, and every capacitor between the halves, is kept as
+# extracted.
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -119,33 +120,33 @@ def reduce(lines, names, threshold, pair):
         values = parameters(fields[6:])
         if values.get("pre_layout") != "0" or "m" in values:
             raise ValueError(f"unexpected device line: {line.strip()}")
-        key = key_of(model, drain, gate, source, bulk, values["l"])
+        # fingers of one device share a width, and dummies of unequal width stay apart
+        key = key_of(model, drain, gate, source, bulk, values["l"]) + (round(number(values["w"]) * 1e9),)
         if key not in devices:
-            devices[key] = {"drain": drain, "source": source, "length": values["l"], "fingers": 0,
-                            "w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+            devices[key] = {"drain": drain, "source": source, "length": values["l"], "width": values["w"],
+                            "fingers": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
             order.append(key)
         device = devices[key]
 
         # a finger drawn the other way round brings its drain area to the merged source
         same = drain == device["drain"]
         device["fingers"] += 1
-        device["w"] += number(values["w"])
         device["ad"] += number(values["ad" if same else "as"])
         device["as"] += number(values["as" if same else "ad"])
         device["pd"] += number(values["pd" if same else "ps"])
         device["ps"] += number(values["ps" if same else "pd"])
 
     # each merged device is written with the schematic's drain first, so that probes read its own v_ds
-    # Magic's fingers carry post-layout parameters with ng=1 each, which give about the gate capacitance
-    # of the schematic's device (240 against 236 fF for M1); with ng, the post-layout parameters would
-    # drop a third of it, so the merged device takes the pre-layout ones
+    # the kit's overlap, charge length and fringe (cfrw / ng) follow pre_layout and ng, so a merged device
+    # keeps the fingers' ng=1 and pre_layout=0 and multiplies them with m; junction charge is linear in
+    # the areas and perimeters, so their mean over the fingers gives the fingers' sum
     merged = []
     dummies = 0
     for key in order:
-        model, gate, bulk, _, _ = key
+        model, gate, bulk, _, _, _ = key
         d = devices[key]
-        if key in names:
-            name, drain = names[key]
+        if key[:5] in names:
+            name, drain = names[key[:5]]
             if drain != d["drain"]:
                 d["drain"], d["source"] = d["source"], d["drain"]
                 d["ad"], d["as"], d["pd"], d["ps"] = d["as"], d["ad"], d["ps"], d["pd"]
@@ -154,12 +155,17 @@ def reduce(lines, names, threshold, pair):
             name = f"xdummy{dummies}"
         else:
             raise SystemExit(f"extracted {model} {d['drain']} {gate} {d['source']} matches no schematic device")
+        n = d["fingers"]
         merged.append(
             f"{name} {d['drain']} {gate} {d['source']} {bulk} {model} "
-            f"w={d['w'] * 1e6:.4f}u l={d['length']} ng={d['fingers']} "
-            f"ad={d['ad'] * 1e12:.5f}p as={d['as'] * 1e12:.5f}p "
-            f"pd={d['pd'] * 1e6:.4f}u ps={d['ps'] * 1e6:.4f}u pre_layout=1\n")
-    missing = sorted({name for name, _ in names.values()} - {line.split()[0] for line in merged})
+            f"w={d['width']} l={d['length']} m={n} "
+            f"ad={d['ad'] / n * 1e12:.6g}p as={d['as'] / n * 1e12:.6g}p "
+            f"pd={d['pd'] / n * 1e6:.6g}u ps={d['ps'] / n * 1e6:.6g}u pre_layout=0\n")
+    written = [line.split()[0] for line in merged]
+    twice = sorted({name for name in written if written.count(name) > 1})
+    if twice:
+        raise SystemExit(f"fingers of unequal width in one schematic device: {', '.join(twice)}")
+    missing = sorted({name for name, _ in names.values()} - set(written))
     if missing:
         raise SystemExit(f"schematic devices not in the extraction: {', '.join(missing)}")
 
