@@ -50,10 +50,12 @@ foreach mode 1 0
     else
       let const.lg15[$code] = g15
     end
-    if $code = 4
-      if $mode = 1
-        wrdata gain_hg_code4.txt gain
-      else
+    * every hg code for the agreement bench, which takes the least gain from the files
+    if $mode = 1
+      wrdata gain_hg_code$code[0].txt gain
+    end
+    if $mode = 0
+      if $code = 4
         wrdata gain_lg_code4.txt gain
       end
     end
