@@ -197,6 +197,10 @@ FIGURES = {
     "trim_loss_lg": (judged_only, "the tester's code against the best"),
     "trim_loss_hg_mismatch": (judged_only, "the tester's code against the best"),
     "trim_loss_lg_mismatch": (judged_only, "the tester's code against the best"),
+    "netlist_gain_hg": (judged_only, "reduced netlist against Magic's own"),
+    "netlist_s11_hg": (judged_only, "reduced netlist against Magic's own"),
+    "netlist_s11_lg": (judged_only, "reduced netlist against Magic's own"),
+    "netlist_nf_hg": (judged_only, "reduced netlist against Magic's own"),
 }
 VIEW = {"model_hg": "model against extracted", "model_lg": "model against extracted"}
 
@@ -259,7 +263,7 @@ def per_corner(rows, run):
         cells = []
         for corner in CORNERS:
             if corner not in corners_of(row):
-                cells.append("(tt only)")
+                cells.append("(tt only)" if corners_of(row) == ["tt"] else "(not judged there)")
                 continue
             cells.append(cell(run, row["name"], corner, figure))
         lines.append([row["name"], note] + cells)
