@@ -3,7 +3,8 @@
 * adder follower
 XCA x g5 cap_cmim w=30u l=30u
 XRG5 v3 g5 vss rhigh w=0.5u l=84.5u
-XM5 vdd g5 s5 vss sg13_lv_nmos w=60u l=0.13u ng=12
+* 40 um, because its gate is a load on x
+XM5 vdd g5 s5 vss sg13_lv_nmos w=40u l=0.13u ng=8
 XMS5 s5 nb vss vss sg13_lv_nmos w=48u l=0.5u ng=12
 * 12 reference units, 0.6 mA, which brings gm4/gm5 toward the cancelling balance
 

@@ -13,7 +13,8 @@ XMS2 s3 vbs3 e3 vss sg13_lv_nmos w=80u l=0.5u ng=16
 XSS2 e3 hgb vss vss sg13_lv_nmos w=60u l=0.13u ng=12
 
 * feedback resistor, first part shorted in lg
-XRF1 s3 f1 vss rppd w=4u l=2.1u
+* 1.8 um lowers r_f, which the match at the band edge needs
+XRF1 s3 f1 vss rppd w=4u l=1.8u
 XRF2 f1 f2 vss rppd w=10u l=0.5u
 XSF s3 hgb f1 vss sg13_lv_nmos w=100u l=0.13u ng=20
 

@@ -22,7 +22,7 @@ array set size {
     MS1    {w 64 l 0.5 ng 16}
     MS2    {w 80 l 0.5 ng 16}
     SS2    {w 60 l 0.13 ng 12}
-    RF1    {w 4 l 2.1}
+    RF1    {w 4 l 1.8}
     RF2    {w 10 l 0.5}
     SF     {w 100 l 0.13 ng 20}
     CF1    {w 30 l 30}
@@ -76,7 +76,7 @@ array set size {
 
     CA     {w 30 l 30}
     RG5    {w 0.5 l 84.5}
-    M5     {w 60 l 0.13 ng 12}
+    M5     {w 40 l 0.13 ng 8}
     MS5    {w 48 l 0.5 ng 12}
     CC1    {w 30 l 30}
     CC2    {w 30 l 30}
