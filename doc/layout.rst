@@ -13,7 +13,7 @@ written to build/layout and is never committed.
 
 The picture is made by `make layout-png`.
 
-The pair measures 738 x 611 um (0.451 mm2), the half 367 x 585 um. Every capacitor over 30 x 30 um is a set
+The pair measures 738 x 599 um (0.442 mm2), the half 367 x 574 um. Every capacitor over 30 x 30 um is a set
 of 30 x 30 um instances, drawn as the schematic writes it, with its top plate on in, x or out. The cascode
 arrays of M2 and M4C, the injector and the trim PMOS are each drawn from one unit finger with shorted dummies
 at the ends of the arrays, and each replica sits beside the device that it mirrors. Nothing is
@@ -36,10 +36,10 @@ trunks are the nearest to the rows.
      - where they meet
    * - x
      - drains of M2A and M2B, RL1 to RL4, top plates of C3 and CA
-     - the channel above the M2 row, which carries no other net over the M2 array
+     - the channel above the M2 row, which carries no other net
    * - g3, g5
      - bottom plates of C3 and CA, the gate ends of RG3B and RG5, gates of M3 and M5
-     - the bottom of the channel above the C3 row
+     - the bottom plates themselves, reached on metal5 from the resistors and the followers beside them
    * - g4
      - bottom plates of CG1 to CG8, RG, gate of M4
      - the channel above the CG row
@@ -49,17 +49,34 @@ trunks are the nearest to the rows.
    * - s3, f1
      - RF1, RF2, SF, M3, MS1, MS2
      - the channel above the C3 row
-   * - in, f2, s5, d4, out
-     - the input capacitors and M1, CF and RF2, M5 and CC, M4 and M4C, the output devices and the pin
+   * - s5
+     - M5, MS5, CC1 to CC6
+     - the channel above the C3 row, and a trunk to the CC row
+   * - in, fb, f2, d4, out
+     - CG1 to CG8 and M1, CF1 to CF6 and RB, CF and RF2, M4 and M4C, the output devices and the pin
      - trunks
 
-The M2 row sends its bias nets and its bulk rail down with d1, so that x has the channel above the row to
-itself. Tracks of nets shared by two rows lie between those of the lower row's own nets and those of the upper
+The M2 row, M1 and N1R included, sends every net but x down, so x has the channel above the row to itself.
+M2A takes no stub of x, because its drain strap runs on into that of M2B (the `chained` table), and the
+`taps` table chooses the stripes of a strap that take stubs where the default ones would cross another net's
+stubs. Tracks of nets shared by two rows lie between those of the lower row's own nets and those of the upper
 row's own nets, so that no stub crosses a stub of another net. The `uppermost` and `lowermost` lists move a
 shared net to the top or bottom of its channel, where most of its stubs arrive, and the script stops with an
 error if two stubs of different nets would then cross. A device whose gate goes down takes it from the lower
-gate bar. RG3B and RG5 end on the follower gates at their top, next to the bottom-plate tabs of C3 and CA,
-and CA has its tabs swapped left for right to keep its top plate next to RL4.
+gate bar.
+
+The followers M3 and M5 are drawn at the top of the C3 row, each over the bias resistor of its gate and
+beside its coupling capacitor. The follower's lower gate bar and the resistor's end are joined on metal5
+straight to the capacitor's bottom plate, so g3 and g5 have no tab, stub or track. Each follower's guard ring
+is tied to vss by a via stack of its own, on the side away from the capacitor, because the C3 row has no
+bulk rail. CA has its tabs swapped left for right to keep its top plate next to RL4. RB is drawn at the top
+of the CF row with its fb end uppermost, and the trunk of fb stops at its track, where `layout/lna.tcl` joins
+it on metal3 to the trunk of in.
+
+The drain and source contacts of M1, the M2 array, M3 and M5 cover half of each finger (the `coverage`
+table), and their straps are drawn inside the shortened contacts. The shorter metal1 stripes couple less
+from x to d1 in the M2 array and from the gates of M1, M3 and M5 to their drains and sources. The contact
+resistance that this adds is not in the extracted netlist.
 
 Sign-off of the drawn pair
 --------------------------
@@ -73,7 +90,7 @@ and LVS catches it.
 Extracted netlist
 -----------------
 
-Magic extracts each finger of a multi-finger transistor as a device of its own, 1,854 fingers in the pair
+Magic extracts each finger of a multi-finger transistor as a device of its own, 1,850 fingers in the pair
 where the schematic has 130 devices. On that netlist the ac and noise benches took about 235 s each at tt,
 against 16 and 15 s on the netlist that `make extracted` writes. `layout/merge_fingers.py` reads Magic's
 netlist of each cell and writes `build/extracted/lna_merged.spice` and `lna_half_merged.spice`:
@@ -111,32 +128,32 @@ that the schematic estimated before the rows moved onto the extracted pair.
      - of which to vss and vdd
    * - in
      - 40 fF
-     - 132 fF
-     - 80 fF
+     - 121 fF
+     - 72 fF
    * - x
      - 25 fF
-     - 43 fF
-     - 16 fF
+     - 30 fF
+     - 15 fF
    * - M3 gate (g3)
      - 10 fF
-     - 21 fF
-     - 18 fF
+     - 17 fF
+     - 14 fF
    * - M5 gate (g5)
      - 10 fF
-     - 26 fF
-     - 21 fF
+     - 18 fF
+     - 15 fF
    * - M4 gate (g4)
      - 20 fF
-     - 147 fF
-     - 115 fF
+     - 149 fF
+     - 116 fF
    * - M1 drain (d1)
      - 10 fF
-     - 106 fF
-     - 57 fF
+     - 68 fF
+     - 41 fF
    * - f2
      - 20 fF
-     - 96 fF
-     - 71 fF
+     - 93 fF
+     - 69 fF
    * - M3 source (s3)
      - 15 fF
      - 62 fF
@@ -147,28 +164,30 @@ that the schematic estimated before the rows moved onto the extracted pair.
      - 37 fF
    * - M5 source (s5)
      - 15 fF
-     - 133 fF
-     - 95 fF
+     - 125 fF
+     - 91 fF
    * - M4 drain (d4)
      - 10 fF
-     - 190 fF
-     - 86 fF
+     - 189 fF
+     - 85 fF
 
 Most of what is left belongs to the devices. A single 30 x 30 um MIM unit extracted alone gives 4.2 fF from
 its top plate to the substrate, 10.4 fF from its bottom plate and 3.0 fF between the plates, none of which the
 kit's MIM model holds. That accounts for about 100 fF of in, 107 fF of g4, 80 fF of f2 and of s5, 43 fF of
 out and 13 fF of each follower gate. The generated devices extracted alone give the metal of their own
-fingers: the M2 array couples x to d1 by 15 fF, and the gate of M4 carries 33 fF to vss.
+fingers: the M2 array couples x to d1 by 12 fF with full contacts and by 7 fF with the half contacts it is
+drawn with, and the gate of M4 carries 33 fF to vss.
 
 Floorplan and the binding rows
 ------------------------------
 
-The present floorplan took S11 at tt from -7.33 to -9.14 dB in HG and from -7.07 to -7.77 dB in LG, and the
-least HG gain from 11.78 to 12.39 dB, on Magic's netlist of each layout at tt (ac, sp and noise benches).
-The figures of every row at every corner on the merged netlist are in the README.
+Grouping the signal devices took S11 at tt from -7.33 to -9.14 dB in HG and from -7.07 to -7.77 dB in LG,
+and the least HG gain from 11.78 to 12.39 dB, on Magic's netlist of each layout at tt (ac, sp and noise
+benches). The figures of every row at every corner on the merged netlist in the README are from that
+floorplan.
 
 The nets that remain worth a femtofarad were found by adding 20 fF from one net to vss in both halves of
-an extracted netlist of this floorplan and rerunning the sp bench (code 4) and the ac bench (code 0, the
+an extracted netlist of that floorplan and rerunning the sp bench (code 4) and the ac bench (code 0, the
 least gain) at tt. That extraction had 47 fF on x, 25 fF on g3 and 29 fF on g5, and the table gives the
 change for the added 20 fF, where a rise in S11 is a worse match.
 
@@ -212,6 +231,55 @@ change for the added 20 fF, where a rise in S11 is a worse match.
      - 0.00 dB
      - -0.09 dB
 
+The present floorplan puts the followers beside their capacitors, keeps every other net away from x, g3
+and g5, and shortens the contacts of M1, the M2 array and the followers. On the merged netlist, with M5 at
+40 um and RF1 at 1.8 um in both columns, the sp bench gives S11 in HG, worst over codes 0, 4 and 7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - former floorplan
+     - present floorplan
+   * - tt
+     - -10.92 dB
+     - -11.90 dB
+   * - ss_hot
+     - -8.42 dB
+     - -9.24 dB
+
+At ss_cold and ff_cold the present floorplan gives -12.20 and -14.33 dB. S11 in LG is -7.64 dB at ss_hot.
+The noise bench gives an HG noise figure of 3.35 dB at tt and 3.69 dB at ss_hot, against 3.34 dB at tt on
+the former floorplan with the same M5 and RF1.
+
+On the present floorplan, 10 fF added from one net to vss in both halves raises S11 in HG at ss_hot, worst
+over the codes, by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - S11, HG, ss_hot
+   * - g3
+     - +0.48 dB
+   * - x
+     - +0.45 dB
+   * - g5
+     - +0.42 dB
+   * - s3
+     - +0.11 dB
+   * - f2
+     - +0.09 dB
+   * - d1
+     - +0.09 dB
+   * - in
+     - +0.08 dB
+   * - g4
+     - +0.07 dB
+   * - s5
+     - 0.00 dB
+
 The follower gates and x still cost the most for each femtofarad, but what is left of their wiring is about
-15 fF on x and 6 fF on each gate. S11 in LG would gain about 0.35 dB if that wiring were removed altogether,
-so the LG match cannot reach -9 dB by floorplan alone.
+2 fF on x and on each gate. The rest belongs to the devices: the MIM plates of C3 and CA, the fingers of the
+M2 array and the gates of the followers. S11 in LG would gain about 0.35 dB if the wiring of the former
+floorplan were removed altogether, so the LG match cannot reach -9 dB by floorplan alone.

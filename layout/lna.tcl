@@ -18,9 +18,20 @@ set axis [expr {$x1 + $split / 2}]
 
 # half coordinates to the pair's
 set shift [expr {$x0 - [lindex $half_box 0]}]
+set lift [expr {$y0 - [lindex $half_box 1]}]
 dict for {net range} $half_trunks {
-    lassign $range t0 t1
-    dict set half_trunks $net [list [expr {$t0 + $shift}] [expr {$t1 + $shift}]]
+    lassign $range t0 t1 low high
+    dict set half_trunks $net [list [expr {$t0 + $shift}] [expr {$t1 + $shift}] [expr {$low + $lift}] [expr {$high + $lift}]]
+}
+
+# the port of a joined pair whose trunk stops at its track, if there is one
+proc stopped_in {pair} {
+    foreach net $pair {
+        if {$net in $::stopped} {
+            return $net
+        }
+    }
+    return {}
 }
 
 box values [snap [expr {$x1 + $split}]]um [snap $y0]um [snap [expr {$x1 + $split}]]um [snap $y0]um
@@ -42,10 +53,13 @@ foreach net $shared {
     set y [expr {$y - $tw - $pitch / 2}]
 }
 
-# the joins of the raised ports run above the halves
+# the joins of the raised ports run above the halves, and a port whose trunk stops at its track needs
+# no strap
 set above [expr {$y1 + 1.0}]
 foreach pair $joined {
-    if {[lindex $pair 0] in $raised} {
+    if {[stopped_in $pair] ne {}} {
+        continue
+    } elseif {[lindex $pair 0] in $raised} {
         dict set straps $pair [list $above [expr {$above + 0.5}]]
         set above [expr {$above + 0.5 + $pitch / 2}]
     } else {
@@ -73,6 +87,20 @@ foreach net $shared {
     rect m3 $t0 $s0 [mirror $t0] $s1
 }
 foreach pair $joined {
+    set net [stopped_in $pair]
+    if {$net ne {}} {
+        # metal3 from the stopped trunk at its track to the trunk of its partner
+        set other [lsearch -inline -not -exact $pair $net]
+        lassign [dict get $half_trunks $net] a0 a1 j0 j1
+        lassign [dict get $half_trunks $other] b0 b1
+        set a [expr {min($a0, $b0)}]
+        set b [expr {max($a1, $b1)}]
+        rect m3 $a $j0 $b $j1
+        rect m3 [mirror $b] $j0 [mirror $a] $j1
+        rect via3 $b0 $j0 $b1 $j1
+        rect via3 [mirror $b1] $j0 [mirror $b0] $j1
+        continue
+    }
     lassign [dict get $straps $pair] s0 s1
     set xs {}
     foreach net $pair {

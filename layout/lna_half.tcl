@@ -321,33 +321,58 @@ array set down {
     M2B    {d1 vcash}
     M2A    {d1 vcas}
     DNB    {vss}
-    N1R    {vbin}
-    M1     {d1 in}
+    N1R    {vbin vss}
+    M1     {d1 in vss}
     RL1    {x}
     RL2    {x}
     RL3    {x}
     RL4    {x}
     C3     {x}
     CA     {x}
-    M3     {g3 s3}
-    M5     {g5}
     MS1    {s3}
     MS2    {s3}
     SF     {s3 f1}
+    MS5    {s5}
 }
 
 # shared nets whose track goes to the top of the channel, next to the row above, or to its bottom, next
 # to the row below, where most of their stubs come from
-set uppermost {d1}
-set lowermost {g3 g5}
+set uppermost {d1 s3}
+set lowermost {}
 
 # resistors with their second net on the first segment, and resistors whose segments run right to left,
-# so that the follower gates end at the top, next to the tabs of C3 and CA
-set swapped {RG3B RG5}
+# so that the follower gates end next to C3 and CA
+set swapped {RG3B RG5 RB}
 set reversed {RG3B}
+
+# resistors drawn at the top of their row, so that the net on their first segment is next to the channel
+set topped {RB}
+
+# resistors whose end on a follower gate is joined on metal5 straight to the bottom plate beside it
+array set plates {RG3B C3 RG5 CA}
+
+# followers drawn at the top of their row, over the resistor before them and at its end nearest their
+# capacitor, with the gate joined on metal5 to that capacitor's bottom plate, which then needs no tab
+# their guard rings are tied to vss on the side away from the capacitor
+array set followers {M3 C3 M5 CA}
 
 # capacitors with the top plate's tab at the left and the bottom plate's at the right
 set flipped {CA}
+
+# stripes that take a net's stubs, where the default ones would cross the d1 stubs of MB or the s3 stub
+# of RF1, and devices whose strap takes no stub of its own
+array set taps {
+    M1     {vss {1 7 9 15 17 31 33 39}}
+    M2A    {x {}}
+    MS5    {s5 {4 8}}
+}
+
+# devices whose straps of these nets run on into those of the device drawn before them
+array set chained {M2A x}
+
+# contact coverage in percent of the drain and source stripes, below 100 where the stripes' coupling
+# loads a signal net
+array set coverage {M1 50 M2A 50 M2B 50 M2D 50 M3 50 M5 50}
 
 # rows from the bottom, by block, each replica beside the device it mirrors
 # the input, x and the followers are at the foot, next to the input pin, and the output's devices at the
@@ -360,8 +385,8 @@ set rows {
     {N4R M4}
     {PBL MB}
     {NB2 DNA M2B M2A M2D DNB N1R M1}
-    {RDI RG3B C3 RL1 RL2 RL3 RL4 CA RG5 RF1 RF2}
-    {M3 NBL NG3 NPC NP MR MS1 MS2 SS2 MS5 M5 SF}
+    {RDI RG3B M3 C3 RL1 RL2 RL3 RL4 CA RG5 M5 RF1 RF2}
+    {NBL NG3 NPC NP MR MS1 MS2 SS2 MS5 SF}
     {T0 T1 T2 SHN SHC SLN SLC S4HN S4HC S4LN S4LC SJN IN}
     {MP MPC PB1 PB2 PB3 DPA PTT PT0 PT1 PT2 DPB U0 U1 U2 SHP SLP S4HP S4LP IP}
     {RDF RI1 RI2 RI3 RNB RPB RPC RB2 RB3 RO1 RO2 RG3T}
@@ -377,6 +402,8 @@ set wide {vdd vss}
 set signal {in fb x out sense g3 g5 g4 f2 s5 d1 d4 s3 f1}
 # ports whose pins are at the head of the cell instead of its foot
 set raised {out sense}
+# ports that the pair joins to another trunk at their own track, so that their trunks stop there
+set stopped {fb}
 
 # lengths in um, lead being the room beside a device for its gate or resistor lead
 set limit 280
@@ -428,10 +455,31 @@ proc labels {cell names} {
     return $result
 }
 
+# the span between y0 and y1 that the contacts of every stripe at xs cover, in the cell's own coordinates
+proc contacts {cell xs y0 y1} {
+    load $cell
+    select top cell
+    set low -9999
+    set high 9999
+    foreach x $xs {
+        box values [expr {$x - 0.02}]um ${y0}um [expr {$x + 0.02}]um ${y1}um
+        select clear
+        select area allm1
+        lassign [select bbox] - b0 - b1
+        set low [expr {max($low, $b0)}]
+        set high [expr {min($high, $b1)}]
+    }
+    select clear
+    load $::top
+    return [list $low $high]
+}
+
 # each terminal is a metal4 stub that runs up to its net's track above the row, or down to the track
 # below the row for the nets that the down table names for the device being drawn
 set terminals {}
 set current {}
+set jumpers {}
+set straps {}
 proc terminal {net x y {width 0.28} {via 1} {half 0.15}} {
     lappend ::terminals [list $net $x $y $width $via $half [lowered $::current $net]]
 }
@@ -463,6 +511,9 @@ proc generate {name} {
                 set options {guard 1 viasrc 90 viadrn 90}
             } else {
                 set options {guard 1 viasrc 0 viadrn 0}
+            }
+            if {[info exists ::coverage($name)]} {
+                lappend options diffcov $::coverage($name)
             }
             magic::gencell sg13g2::sg13_lv_[kind $name] $name w $wf l $l nf $ng \
                 conn_gates 1 topc 1 botc 1 {*}$options
@@ -518,7 +569,10 @@ proc bare {name} {
 
 # stripes that get a stub: drains every eighth from the fifth, sources every eighth from the second,
 # and a supply side twice as many, none closer than three stripes to the other side's
-proc stubs {ng parity net} {
+proc stubs {name ng parity net} {
+    if {[info exists ::taps($name)] && [dict exists $::taps($name) $net]} {
+        return [dict get $::taps($name) $net]
+    }
     set double [expr {$net in {vdd vss}}]
     set pattern [expr {$parity ? ($double ? {1 7} : {1}) : ($double ? {4 6} : {4})}]
     set chosen {}
@@ -565,8 +619,21 @@ proc mos {name x y} {
     set top_y [expr {min($yc + 0.45 * $wf - 0.17, $gy - 0.4)}]
     set bottom_y [expr {$yc - 0.45 * $wf + 0.17}]
 
-    # gate, from the lower bar when its net goes down
-    if {$ng > 1 && !$bare && ![short $name] && [lowered $name $ng_net]} {
+    # on shortened stripes the straps keep 0.06 um inside the contacts
+    set shortened [info exists ::coverage($name)]
+    if {$shortened} {
+        set column {}
+        foreach xi $xs {
+            lappend column [expr {$xi - $dx}]
+        }
+        set span [contacts [instance list celldef $name] $column [expr {$yc - $dy - $wf / 2}] [expr {$yc - $dy + $wf / 2}]]
+        set top_y [expr {min([lindex $span 1] + $dy - 0.06, $gy - 0.4)}]
+        set bottom_y [expr {[lindex $span 0] + $dy + 0.06}]
+    }
+
+    # gate, from the lower bar when its net goes down or the gate joins a plate
+    set follower [info exists ::followers($name)]
+    if {$ng > 1 && !$bare && ![short $name] && ([lowered $name $ng_net] || $follower)} {
         set gy [expr {2 * $yc - $gy}]
     }
     set gx0 [expr {[lindex $xs 0] + 0.1}]
@@ -589,6 +656,12 @@ proc mos {name x y} {
     if {$bare} {
         rect m3 [expr {$gx0 - 0.15}] [expr {$gy - 0.15}] [expr {$gx1 + 0.15}] [expr {$gy + 0.15}]
         terminal $ng_net [expr {($gx0 + $gx1) / 2}] $gy 0.4
+    } elseif {$follower && $::toward > 0} {
+        rect m3 [expr {$gx0 - 0.1}] [expr {$gy - 0.15}] $gx1 [expr {$gy + 0.15}]
+        lappend ::jumpers [list [expr {$gx1 - 0.15}] $gy $::followers($name)]
+    } elseif {$follower} {
+        rect m3 [expr {$x + 0.3}] [expr {$gy - 0.15}] $gx1 [expr {$gy + 0.15}]
+        lappend ::jumpers [list [expr {$x + 0.5}] $gy $::followers($name)]
     } else {
         rect m3 [expr {$x + 0.3}] [expr {$gy - 0.15}] $gx1 [expr {$gy + 0.15}]
         terminal $ng_net [expr {$x + 0.5}] $gy 0.4
@@ -625,8 +698,8 @@ proc mos {name x y} {
                 rect via2 [expr {$xi - 0.1}] [expr {$yc - 0.1}] [expr {$xi + 0.1}] [expr {$yc + 0.1}]
             }
         }
-        foreach i [stubs $ng 0 $nd] { terminal $nd [lindex $xs $i] $yc $stub }
-        foreach i [stubs $ng 1 $ns] { terminal $ns [lindex $xs $i] $yb $stub }
+        foreach i [stubs $name $ng 0 $nd] { terminal $nd [lindex $xs $i] $yc $stub }
+        foreach i [stubs $name $ng 1 $ns] { terminal $ns [lindex $xs $i] $yb $stub }
     } elseif {$ng == 1} {
         # a single finger's short stripes are widened to the metal2 minimum area
         set h [expr {min(0.4, $top_y - $bottom_y)}]
@@ -640,19 +713,37 @@ proc mos {name x y} {
         }
     } else {
         set h [expr {min(0.6, ($top_y - $bottom_y - 0.3) / 2)}]
+
+        # on shortened stripes the straps keep their distance, and the metal2 widens to its least area
+        set pad 0.15
+        if {$shortened} {
+            set h [expr {min($h, max(0.3, ($top_y - $bottom_y - 0.85) / 2))}]
+            set pad [expr {max($pad, 0.073 / $h)}]
+        }
         foreach parity {0 1} net [list $nd $ns] y0 [list [expr {$top_y - $h}] $bottom_y] {
             set y1 [expr {$y0 + $h}]
             set first [lindex $xs $parity]
             set last [lindex $xs [expr {$ng - ($ng - $parity) % 2}]]
             rect m3 [expr {$first - 0.14}] $y0 [expr {$last + 0.14}] $y1
+            if {[info exists ::chained($name)] && $net in $::chained($name)} {
+                if {![dict exists $::straps $net]} {
+                    error "$name has no strap of $net before it"
+                }
+                lassign [dict get $::straps $net] sx1 sy0 sy1
+                if {abs($sy0 - $y0) > 0.001 || abs($sy1 - $y1) > 0.001} {
+                    error "$name cannot continue the strap of $net before it"
+                }
+                rect m3 $sx1 $y0 $first $y1
+            }
+            dict set ::straps $net [list [expr {$last + 0.14}] $y0 $y1]
             for {set i $parity} {$i <= $ng} {incr i 2} {
                 set xi [lindex $xs $i]
-                rect m2 [expr {$xi - 0.15}] $y0 [expr {$xi + 0.15}] $y1
+                rect m2 [expr {$xi - $pad}] $y0 [expr {$xi + $pad}] $y1
                 foreach v {via1 via2} {
                     rect $v [expr {$xi - 0.1}] $y0 [expr {$xi + 0.1}] $y1
                 }
             }
-            foreach i [stubs $ng $parity $net] {
+            foreach i [stubs $name $ng $parity $net] {
                 terminal $net [lindex $xs $i] [expr {($y0 + $y1) / 2}] $stub 1 [expr {max(0.15, $h / 2)}]
             }
         }
@@ -661,7 +752,23 @@ proc mos {name x y} {
         return {}
     }
     set b [labels [instance list celldef $name] B]
-    return [expr {[lindex [dict get $b B] 1] + $dy}]
+    set by [expr {[lindex [dict get $b B] 1] + $dy}]
+    if {!$follower} {
+        return $by
+    }
+
+    # a follower's ring is tied by its own via stack outside the ring, because the row has no rail
+    lassign [bbox $name] bx0 - bx1
+    set edge [expr {$::toward > 0 ? $bx0 : $bx1}]
+    set tx [expr {$edge - $::toward * 0.75}]
+    rect m1 $edge [expr {$by - 0.08}] $tx [expr {$by + 0.08}]
+    rect m1 [expr {$tx - 0.25}] [expr {$by - 0.25}] [expr {$tx + 0.25}] [expr {$by + 0.25}]
+    foreach {m v} {m2 via1 m3 via2 m4 via3} {
+        rect $m [expr {$tx - 0.25}] [expr {$by - 0.25}] [expr {$tx + 0.25}] [expr {$by + 0.25}]
+        rect $v [expr {$tx - 0.15}] [expr {$by - 0.15}] [expr {$tx + 0.15}] [expr {$by + 0.15}]
+    }
+    terminal vss $tx $by 0.4 0
+    return {}
 }
 
 # resistor: segments side by side, joined alternately at the bottom and the top heads
@@ -714,7 +821,11 @@ proc res {name x y} {
     foreach end $ends {
         lassign $end net head side
         lassign $head x1 y1 x2 y2 xr
-        if {$side == 0} {
+        if {[info exists ::plates($name)] && $net eq [lindex $::device($::plates($name)) 2]} {
+            set hx [expr {$side == 0 ? $x1 : $x2}]
+            set hy [expr {$side == 0 ? $y1 : $y2}]
+            lappend ::jumpers [list $hx $hy $::plates($name)]
+        } elseif {$side == 0} {
             terminal $net $x1 $y1 0.3
         } else {
             set xs [expr {$xr + 0.6}]
@@ -723,6 +834,32 @@ proc res {name x y} {
         }
     }
     return {}
+}
+
+# height of a row's tallest device, capacitors with their room for tabs below
+proc tallest {line} {
+    set tall 0.0
+    foreach name $line {
+        set lift [expr {[kind $name] eq "cmim" && [info exists ::down($name)] ? $::tab_room : 0.0}]
+        foreach inst $::parts($name) {
+            lassign [bbox $inst] - y0 - y1
+            set tall [expr {max($tall, $y1 - $y0 + $lift)}]
+        }
+    }
+    return $tall
+}
+
+# follower over the resistor before it, top aligned with the plates of its capacitor and at the end of
+# the resistor nearest it
+# toward is 1 when the capacitor lies to the right of the follower and -1 when it lies to the left
+proc follower {name host host_x line y} {
+    set cap $::followers($name)
+    set ::toward [expr {[lsearch $line $cap] > [lsearch $line $name] ? 1 : -1}]
+    set fx [expr {$::toward > 0 ? $host_x + [width $host] - [width $name] : $host_x}]
+    lassign [bbox $cap] - cy0 - cy1
+    lassign [bbox $name] - fy0 - fy1
+    set lift [expr {[info exists ::down($cap)] ? $::tab_room : 0.0}]
+    mos $name $fx [expr {$y + $lift + ($cy1 - $cy0) - ($fy1 - $fy0)}]
 }
 
 # capacitor: bottom plate tab on metal5 at the left, top plate tab on topmetal1 at the right
@@ -745,11 +882,13 @@ proc cap {name x y {join {}} {tabs 1}} {
     # a tab whose net goes down is drawn below the plates, and a flipped capacitor has its tabs swapped
     # left for right
     lassign [expr {$name in $::flipped ? [list $x1 -1 $x0 1] : [list $x0 1 $x1 -1]}] bx bs tx ts
-    set y [expr {[lowered $name $second] ? $y0 : $y1}]
-    set s [expr {[lowered $name $second] ? -1 : 1}]
-    rect m5 [expr {$bx + $bs * 0.6}] [expr {$y - $s * 0.3}] [expr {$bx + $bs * 1.6}] [expr {$y + $s * 1.6}]
-    rect via4 [expr {$bx + $bs * 0.85}] [expr {$y + $s * 1.0}] [expr {$bx + $bs * 1.35}] [expr {$y + $s * 1.5}]
-    terminal $second [expr {$bx + $bs * 1.1}] [expr {$y + $s * 1.25}] 0.4 0
+    if {$name ni [lmap {follower plate} [array get ::followers] {set plate}]} {
+        set y [expr {[lowered $name $second] ? $y0 : $y1}]
+        set s [expr {[lowered $name $second] ? -1 : 1}]
+        rect m5 [expr {$bx + $bs * 0.6}] [expr {$y - $s * 0.3}] [expr {$bx + $bs * 1.6}] [expr {$y + $s * 1.6}]
+        rect via4 [expr {$bx + $bs * 0.85}] [expr {$y + $s * 1.0}] [expr {$bx + $bs * 1.35}] [expr {$y + $s * 1.5}]
+        terminal $second [expr {$bx + $bs * 1.1}] [expr {$y + $s * 1.25}] 0.4 0
+    }
 
     set y [expr {[lowered $name $first] ? $y0 : $y1}]
     set s [expr {[lowered $name $first] ? -1 : 1}]
@@ -794,6 +933,10 @@ proc draw_half {} {
         set line {}
         set x $margin
         foreach name $row {
+            if {[info exists ::followers($name)]} {
+                lappend line $name
+                continue
+            }
             set w [width $name]
             if {$line ne {} && $x + $w > $limit} {
                 lappend lines [list $line $x]
@@ -841,14 +984,27 @@ proc draw_half {} {
         set start [expr {$width - $end + $margin}]
         set x $start
         set rail_y {}
+        set placed {}
         foreach name $line previous [concat {{}} [lrange $line 0 end-1]] next [concat [lrange $line 1 end] {{}}] {
             set ::current $name
+            if {[info exists ::followers($name)]} {
+                follower $name $previous [dict get $placed $previous] $line $y
+                continue
+            }
+            dict set placed $name $x
             switch [kind $name] {
                 nmos - pmos {
                     set b [mos $name $x $y]
                     if {$b ne {}} { set rail_y $b }
                 }
-                rppd - rhigh { res $name $x $y }
+                rppd - rhigh {
+                    if {$name in $::topped} {
+                        lassign [bbox [lindex $parts($name) 0]] - r0 - r1
+                        res $name $x [expr {$y + [tallest $line] - ($r1 - $r0)}]
+                    } else {
+                        res $name $x $y
+                    }
+                }
                 cmim {
                     # tabs below the plates need the room under them
                     set lift [expr {[info exists ::down($name)] ? $::tab_room : 0.0}]
@@ -858,6 +1014,20 @@ proc draw_half {} {
             set x [expr {$x + [width $name] + $gap}]
         }
         set ::current {}
+
+        # resistor ends and follower gates to the bottom plates beside them, through a via stack off the plate
+        foreach jumper $::jumpers {
+            lassign $jumper hx hy cap
+            lassign [bbox $cap] cx0 - cx1
+            set edge [expr {$hx < $cx0 ? $cx0 : $cx1}]
+            set side [expr {$hx < $cx0 ? 1 : -1}]
+            set vx [expr {$edge - $side * 0.8}]
+            rect via3 [expr {$hx - 0.15}] [expr {$hy - 0.15}] [expr {$hx + 0.15}] [expr {$hy + 0.15}]
+            rect m4 [expr {$hx - $side * 0.15}] [expr {$hy - 0.2}] [expr {$vx + $side * 0.2}] [expr {$hy + 0.2}]
+            rect via4 [expr {$vx - 0.2}] [expr {$hy - 0.2}] [expr {$vx + 0.2}] [expr {$hy + 0.2}]
+            rect m5 [expr {$vx - $side * 0.3}] [expr {$hy - 0.3}] [expr {$edge + $side * 0.5}] [expr {$hy + 0.3}]
+        }
+        set ::jumpers {}
 
         # bulk rail on metal1 along the guard rings
         if {$rail_y ne {}} {
@@ -944,7 +1114,7 @@ proc draw_half {} {
     dict for {net count} $seen {
         if {[lsearch $::raised $net] >= 0} {
             dict set high $net $head
-        } elseif {[lsearch $ports $net] >= 0} {
+        } elseif {[lsearch $ports $net] >= 0 && $net ni $::stopped} {
             dict set low $net 0
         }
         if {$count > 1 || [lsearch $ports $net] >= 0} {
@@ -1052,12 +1222,22 @@ proc draw_half {} {
     set index 0
     foreach net $ports {
         lassign [dict get $trunks $net] t0 t1
-        set base [expr {[lsearch $::raised $net] >= 0 ? $head - 1.0 : 0.0}]
-        box values [snap $t0]um [snap $base]um [snap $t1]um [snap [expr {$base + 1.0}]]um
+        if {$net in $::stopped} {
+            box values [snap $t0]um [snap [dict get $low $net]]um [snap $t1]um [snap [dict get $high $net]]um
+        } else {
+            set base [expr {[lsearch $::raised $net] >= 0 ? $head - 1.0 : 0.0}]
+            box values [snap $t0]um [snap $base]um [snap $t1]um [snap [expr {$base + 1.0}]]um
+        }
         label $net c m4
         port make [incr index]
     }
-    return $trunks
+
+    # each trunk with its lower and upper end
+    set ends {}
+    dict for {net range} $trunks {
+        dict set ends $net [concat $range [dict get $low $net] [dict get $high $net]]
+    }
+    return $ends
 }
 
 set half_trunks [draw_half]
