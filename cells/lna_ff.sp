@@ -1,26 +1,35 @@
-.subckt lna_ff vdd vss in out sense hg hgb vcas4 vcas4h vcas4l vg4 vo vinj vbp
+.subckt lna_ff vdd vss in out sense hg hgb vcas4 vcas4h vg4 vg4b vo vinj vbp
 
-* feed-forward coupling, top plates on the input
-XCG1 in g4 cap_cmim w=30u l=30u
-XCG2 in g4 cap_cmim w=30u l=30u
-XCG3 in g4 cap_cmim w=30u l=30u
-XCG4 in g4 cap_cmim w=30u l=30u
-XCG5 in g4 cap_cmim w=30u l=30u
-XCG6 in g4 cap_cmim w=30u l=30u
-XCG7 in g4 cap_cmim w=30u l=30u
-XCG8 in g4 cap_cmim w=30u l=30u
-* about 46 kohm, short enough that g4 settles with the servo after a mode switch at ff cold
-XRG vg4 g4 vss rhigh w=0.5u l=17u
+* feed-forward coupling, top plates on the input, split as M4's units
+XCGA1 in g4a cap_cmim w=27.3u l=27.3u
+XCGA2 in g4a cap_cmim w=27.3u l=27.3u
+XCGA3 in g4a cap_cmim w=27.3u l=27.3u
+XCGB1 in g4b cap_cmim w=28.8u l=28.8u
+XCGB2 in g4b cap_cmim w=28.8u l=28.8u
+XCGB3 in g4b cap_cmim w=28.8u l=28.8u
+XCGB4 in g4b cap_cmim w=28.8u l=28.8u
+XCGB5 in g4b cap_cmim w=28.8u l=28.8u
+XCGB6 in g4b cap_cmim w=28.8u l=28.8u
+* about 46 kohm, short enough that the gates settle with the servo after a mode switch at ff cold
+XRG vg4 g4a vss rhigh w=0.5u l=17u
+XRGB vg4b g4b vss rhigh w=0.5u l=17u
 
-* feed-forward device and cascode, 29 units of 8.5 um
-XM4 d4 g4 vss vss sg13_lv_nmos w=320u l=0.13u ng=64
-XM4CA out vcas4 d4 vss sg13_lv_nmos w=51u l=0.13u ng=6
-XM4CB out vcas4h d4 vss sg13_lv_nmos w=195.5u l=0.13u ng=23
-XM4CD dump vcas4l d4 vss sg13_lv_nmos w=195.5u l=0.13u ng=23
+* lg termination of the input
+* in lg g4b sits at 0 V and SSH conducts, so C_GB in series with RSH (about 82 ohm with its heads)
+* terminates the input; in hg SSH is off with g4b's level on its drain
+XRSH g4b ts vss rppd w=4u l=1u
+XSSH ts hgb vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
-* dump load, so the lg units see out's level and split as their width
-XRD vdd dump vss rppd w=10u l=3.4u
-XCD1 dump vss cap_cmim w=20u l=20u
+* feed-forward device, 29 units of two 5.5 um fingers in two stacks switched at their gates
+* 9 units stay on in lg, not 6 as in the input cascode, because with 6 the step reached 12.1 dB at ss hot
+XM4A d4a g4a vss vss sg13_lv_nmos w=99u l=0.13u ng=18
+XM4B d4b g4b vss vss sg13_lv_nmos w=220u l=0.13u ng=40
+
+* cascode, 29 units of 8.5 um
+* M4CB's gate is clamped in lg, because a floating d4b behind a cascode near threshold rectifies
+* out's swing and costs lg iip3
+XM4CA out vcas4 d4a vss sg13_lv_nmos w=76.5u l=0.13u ng=9
+XM4CB out vcas4h d4b vss sg13_lv_nmos w=170u l=0.13u ng=20
 
 * output level servo
 * out is sensed at half scale through 10 kohm, which keeps the amplifier's gate off out
@@ -49,12 +58,12 @@ XCLD vinj vinj so vss sg13_lv_nmos w=2u l=1u
 XCLU so so vinj vss sg13_lv_nmos w=2u l=1u
 
 * injector, 29 units like the cascode, each part with its own degeneration
-* the servo sets its current to I4; in lg the 23 steered units are turned off, so the other 6 carry
-* the x-units share of I4 at the hg gate voltage and the servo keeps its range
-XJA out vinj eja vdd sg13_lv_pmos w=63u l=0.13u ng=12
-XRJA vdd eja vss rppd w=11.6u l=4u
-XJB out vinjb ejb vdd sg13_lv_pmos w=241.5u l=0.13u ng=46
-XRJB vdd ejb vss rppd w=44.4u l=4u
+* the servo sets its current to I4; in lg JB is turned off and JA carries M4A's share, and each
+* degeneration scales with its fingers, so vinj is the same in both modes and the servo keeps its range
+XJA out vinj eja vdd sg13_lv_pmos w=94.5u l=0.13u ng=18
+XRJA vdd eja vss rppd w=17.4u l=4u
+XJB out vinjb ejb vdd sg13_lv_pmos w=210u l=0.13u ng=40
+XRJB vdd ejb vss rppd w=38.6u l=4u
 XSJN vinj hg vinjb vss sg13_lv_nmos w=8u l=0.13u ng=2
 XSJP vinj hgb vinjb vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XSJC vinjb hg vdd vdd sg13_lv_pmos w=2u l=0.13u

@@ -1,4 +1,4 @@
-.subckt lna_trim vdd vss ibias t2 t1 t0 hg hgb vbin vcas vcash vcasl vcas4 vcas4h vcas4l vg4 vo vbl nb v3 vbp
+.subckt lna_trim vdd vss ibias t2 t1 t0 hg hgb vbin vcas vcash vcasl vcas4 vcas4h vg4 vg4b vo vbl nb v3 vbp
 
 * reference diode and filtered nmos line
 * the line filters use rppd, because with rhigh the dc solver found a false operating point with nb near 10 V
@@ -81,9 +81,9 @@ XSLC vcasl hg vss vss sg13_lv_nmos w=1u l=0.13u
 XS4HN vcas4 hg vcas4h vss sg13_lv_nmos w=1u l=0.13u
 XS4HP vcas4 hgb vcas4h vdd sg13_lv_pmos w=2u l=0.13u
 XS4HC vcas4h hgb vss vss sg13_lv_nmos w=1u l=0.13u
-XS4LN vcas4 hgb vcas4l vss sg13_lv_nmos w=1u l=0.13u
-XS4LP vcas4 hg vcas4l vdd sg13_lv_pmos w=2u l=0.13u
-XS4LC vcas4l hg vss vss sg13_lv_nmos w=1u l=0.13u
+XS4BN vg4 hg vg4b vss sg13_lv_nmos w=1u l=0.13u
+XS4BP vg4 hgb vg4b vdd sg13_lv_pmos w=2u l=0.13u
+XS4BC vg4b hgb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * cascode and bleed gate decoupling
 XCBL vbl vdd cap_cmim w=20u l=20u
@@ -92,7 +92,6 @@ XCVH vcash vss cap_cmim w=20u l=20u
 XCVL vcasl vss cap_cmim w=20u l=20u
 XCV4 vcas4 vss cap_cmim w=20u l=20u
 XCV4H vcas4h vss cap_cmim w=20u l=20u
-XCV4L vcas4l vss cap_cmim w=20u l=20u
 
 * mode inverter
 XIP hgb hg vdd vdd sg13_lv_pmos w=4u l=0.13u

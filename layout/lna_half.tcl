@@ -33,21 +33,23 @@ array set size {
     CF6    {w 30 l 30}
     RB     {w 0.5 l 13.4}
 
-    CG1    {w 30 l 30}
-    CG2    {w 30 l 30}
-    CG3    {w 30 l 30}
-    CG4    {w 30 l 30}
-    CG5    {w 30 l 30}
-    CG6    {w 30 l 30}
-    CG7    {w 30 l 30}
-    CG8    {w 30 l 30}
+    CGA1   {w 27.3 l 27.3}
+    CGA2   {w 27.3 l 27.3}
+    CGA3   {w 27.3 l 27.3}
+    CGB1   {w 28.8 l 28.8}
+    CGB2   {w 28.8 l 28.8}
+    CGB3   {w 28.8 l 28.8}
+    CGB4   {w 28.8 l 28.8}
+    CGB5   {w 28.8 l 28.8}
+    CGB6   {w 28.8 l 28.8}
     RG     {w 0.5 l 17}
-    M4     {w 320 l 0.13 ng 64}
-    M4CA   {w 51 l 0.13 ng 6}
-    M4CB   {w 195.5 l 0.13 ng 23}
-    M4CD   {w 195.5 l 0.13 ng 23}
-    RDF    {w 10 l 3.4}
-    CD1F   {w 20 l 20}
+    RGB    {w 0.5 l 17}
+    RSH    {w 4 l 1}
+    SSH    {w 20 l 0.13 ng 4}
+    M4A    {w 99 l 0.13 ng 18}
+    M4B    {w 220 l 0.13 ng 40}
+    M4CA   {w 76.5 l 0.13 ng 9}
+    M4CB   {w 170 l 0.13 ng 20}
     RS1    {w 0.5 l 3.7}
     RS2    {w 0.5 l 3.7}
     PTF    {w 32 l 0.5 ng 16}
@@ -64,10 +66,10 @@ array set size {
     CI3    {w 30 l 30}
     CLD    {w 2 l 1 ng 1}
     CLU    {w 2 l 1 ng 1}
-    JA     {w 63 l 0.13 ng 12}
-    RJA    {w 11.6 l 4}
-    JB     {w 241.5 l 0.13 ng 46}
-    RJB    {w 44.4 l 4}
+    JA     {w 94.5 l 0.13 ng 18}
+    RJA    {w 17.4 l 4}
+    JB     {w 210 l 0.13 ng 40}
+    RJB    {w 38.6 l 4}
     SJN    {w 8 l 0.13 ng 2}
     SJP    {w 8 l 0.13 ng 2}
     SJC    {w 2 l 0.13 ng 1}
@@ -134,16 +136,15 @@ array set size {
     S4HN   {w 1 l 0.13 ng 1}
     S4HP   {w 2 l 0.13 ng 1}
     S4HC   {w 1 l 0.13 ng 1}
-    S4LN   {w 1 l 0.13 ng 1}
-    S4LP   {w 2 l 0.13 ng 1}
-    S4LC   {w 1 l 0.13 ng 1}
+    S4BN   {w 1 l 0.13 ng 1}
+    S4BP   {w 2 l 0.13 ng 1}
+    S4BC   {w 1 l 0.13 ng 1}
     CBL    {w 20 l 20}
     CV     {w 20 l 20}
     CVH    {w 20 l 20}
     CVL    {w 20 l 20}
     CV4    {w 20 l 20}
     CV4H   {w 20 l 20}
-    CV4L   {w 20 l 20}
     IP     {w 4 l 0.13 ng 1}
     IN     {w 2 l 0.13 ng 1}
 
@@ -188,21 +189,23 @@ array set device {
     CF6    {cmim fb f2}
     RB     {rhigh vbin fb}
 
-    CG1    {cmim in g4}
-    CG2    {cmim in g4}
-    CG3    {cmim in g4}
-    CG4    {cmim in g4}
-    CG5    {cmim in g4}
-    CG6    {cmim in g4}
-    CG7    {cmim in g4}
-    CG8    {cmim in g4}
-    RG     {rhigh vg4 g4}
-    M4     {nmos d4 g4 vss}
-    M4CA   {nmos out vcas4 d4}
-    M4CB   {nmos out vcas4h d4}
-    M4CD   {nmos ff_dump vcas4l d4}
-    RDF    {rppd vdd ff_dump}
-    CD1F   {cmim ff_dump vss}
+    CGA1   {cmim in g4a}
+    CGA2   {cmim in g4a}
+    CGA3   {cmim in g4a}
+    CGB1   {cmim in g4b}
+    CGB2   {cmim in g4b}
+    CGB3   {cmim in g4b}
+    CGB4   {cmim in g4b}
+    CGB5   {cmim in g4b}
+    CGB6   {cmim in g4b}
+    RG     {rhigh vg4 g4a}
+    RGB    {rhigh vg4b g4b}
+    RSH    {rppd g4b ts}
+    SSH    {nmos ts hgb vss}
+    M4A    {nmos d4a g4a vss}
+    M4B    {nmos d4b g4b vss}
+    M4CA   {nmos out vcas4 d4a}
+    M4CB   {nmos out vcas4h d4b}
     RS1    {rhigh sense sf}
     RS2    {rhigh sf vss}
     PTF    {pmos tail vbp vdd}
@@ -289,16 +292,15 @@ array set device {
     S4HN   {nmos vcas4 hg vcas4h}
     S4HP   {pmos vcas4 hgb vcas4h}
     S4HC   {nmos vcas4h hgb vss}
-    S4LN   {nmos vcas4 hgb vcas4l}
-    S4LP   {pmos vcas4 hg vcas4l}
-    S4LC   {nmos vcas4l hg vss}
+    S4BN   {nmos vg4 hg vg4b}
+    S4BP   {pmos vg4 hgb vg4b}
+    S4BC   {nmos vg4b hgb vss}
     CBL    {cmim vbl vdd}
     CV     {cmim vcas vss}
     CVH    {cmim vcash vss}
     CVL    {cmim vcasl vss}
     CV4    {cmim vcas4 vss}
     CV4H   {cmim vcas4h vss}
-    CV4L   {cmim vcas4l vss}
     IP     {pmos hgb hg vdd}
     IN     {nmos hgb hg vss}
 
@@ -313,8 +315,16 @@ array set device {
 # nets whose stubs go down to the channel below the device's row, so that a net shared with the row
 # below needs no trunk
 # the M2 row sends every net but x down, so that x has the channel above it to itself
+# the feed-forward cascodes and the injector send their sources down, so that no source stub crosses
+# the out strap
 array set down {
-    M4     {g4}
+    M4A    {g4a}
+    M4B    {g4b}
+    SSH    {ts}
+    M4CB   {d4b}
+    M4CA   {d4a}
+    JB     {ejb}
+    JA     {eja}
     NB2    {vcas sc vss}
     DNA    {vss}
     M2D    {d1 in_dump vcasl}
@@ -356,30 +366,31 @@ set flipped {CA}
 # a row longer than the width limit goes on in the next row
 set rows {
     {CF1 CF2 CF3 CF4 CF5 CF6 RB}
-    {CG1 CG2 CG3 CG4 CG5 CG6 CG7 CG8 RG}
-    {N4R M4}
+    {CGB1 CGB2 CGB3 CGB4 CGB5 CGB6 CGA1 CGA2 CGA3 RG RGB RSH}
+    {N4R M4B M4A SSH}
     {PBL MB}
     {NB2 DNA M2B M2A M2D DNB N1R M1}
     {RDI RG3B C3 RL1 RL2 RL3 RL4 CA RG5 RF1 RF2}
     {M3 NBL NG3 NPC NP MR MS1 MS2 SS2 MS5 M5 SF}
-    {T0 T1 T2 SHN SHC SLN SLC S4HN S4HC S4LN S4LC SJN IN}
-    {MP MPC PB1 PB2 PB3 DPA PTT PT0 PT1 PT2 DPB U0 U1 U2 SHP SLP S4HP S4LP IP}
-    {RDF RI1 RI2 RI3 RNB RPB RPC RB2 RB3 RO1 RO2 RG3T}
-    {CI1 CI2 CI3 CFF CJB1 CJB2 CD1I CD1F CVO CBL CV CVH CVL CV4 CV4H CV4L CNB CPB CPC CK0 CK1 CK2}
+    {T0 T1 T2 SHN SHC SLN SLC S4HN S4HC S4BN S4BC SJN IN}
+    {MP MPC PB1 PB2 PB3 DPA PTT PT0 PT1 PT2 DPB U0 U1 U2 SHP SLP S4HP S4BP IP}
+    {RI1 RI2 RI3 RNB RPB RPC RB2 RB3 RO1 RO2 RG3T}
+    {CI1 CI2 CI3 CFF CJB1 CJB2 CD1I CVO CBL CV CVH CVL CV4 CV4H CNB CPB CPC CK0 CK1 CK2}
     {CC1 CC2 CC3 CC4 CC5 CC6}
-    {CLD CLU N2 N1 NB3 DNC M4CD M4CB M4CA DND}
+    {CLD CLU N2 N1 NB3 DNC M4CB M4CA DND}
     {SJC SJP PTF P1 P2 JB JA}
     {RS2 RJA RJB RS1}
 }
 
 set ports {vdd vss in fb out sense ibias hg t2 t1 t0}
 set wide {vdd vss}
-set signal {in fb x out sense g3 g5 g4 f2 s5 d1 d4 s3 f1}
+set signal {in fb x out sense g3 g5 g4a g4b f2 s5 d1 d4a d4b s3 f1}
 # ports whose pins are at the head of the cell instead of its foot
 set raised {out sense}
 
 # lengths in um, lead being the room beside a device for its gate or resistor lead
-set limit 280
+# the limit keeps the nine C_G units and their resistors in one row, so that g4a and g4b need no trunk
+set limit 295
 set lead 1.2
 set gap 0.8
 set segment 17.5

@@ -11,12 +11,14 @@ NETS = {
     "out": ("outp", "outn"),
     "M3 gate (g3)": ("xp_xfb_g3", "xn_xfb_g3"),
     "M5 gate (g5)": ("xp_xadd_g5", "xn_xadd_g5"),
-    "M4 gate (g4)": ("xp_xff_g4", "xn_xff_g4"),
+    "M4A gate (g4a)": ("xp_xff_g4a", "xn_xff_g4a"),
+    "M4B gate (g4b)": ("xp_xff_g4b", "xn_xff_g4b"),
     "M1 drain (d1)": ("xp_xin_d1", "xn_xin_d1"),
     "f2": ("xp_xfb_f2", "xn_xfb_f2"),
     "M3 source (s3)": ("xp_xfb_s3", "xn_xfb_s3"),
     "M5 source (s5)": ("xp_xadd_s5", "xn_xadd_s5"),
-    "M4 drain (d4)": ("xp_xff_d4", "xn_xff_d4"),
+    "M4A drain (d4a)": ("xp_xff_d4a", "xn_xff_d4a"),
+    "M4B drain (d4b)": ("xp_xff_d4b", "xn_xff_d4b"),
 }
 SUPPLIES = ("vss", "vdd")
 
