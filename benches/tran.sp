@@ -24,7 +24,7 @@ vpace pace 0 sin(0 1 6g 40u)
 cpace pace 0 1n
 
 .control
-set watch = ( inp inn outp outn xdut.xp.x xdut.xp.xff.g4 xdut.xp.xff.so xdut.xp.vinj xdut.xp.xfb.g3 xdut.xp.xadd.g5 xdut.xp.xadd.s5 xdut.xp.nb xdut.xp.vbp xdut.xp.vg4 xdut.xp.vcas xdut.xp.vcas4 xdut.xp.vo )
+set watch = ( inp inn outp outn xdut.xp.x xdut.xp.xff.g4a xdut.xp.xff.g4b xdut.xp.xff.so xdut.xp.vinj xdut.xp.xfb.g3 xdut.xp.xadd.g5 xdut.xp.xadd.s5 xdut.xp.nb xdut.xp.vbp xdut.xp.vg4 xdut.xp.vcas xdut.xp.vcas4 xdut.xp.vo )
 save $watch
 tran 10p 40.02u 0 50n uic
 
