@@ -13,9 +13,9 @@ written to build/layout and is never committed.
 
 The picture is made by `make layout-png`.
 
-The pair measures 738 x 611 um (0.451 mm2), the half 367 x 585 um. Every capacitor over 30 x 30 um is a set
-of 30 x 30 um instances, drawn as the schematic writes it, with its top plate on in, x or out. The cascode
-arrays of M2 and M4C, the injector and the trim PMOS are each drawn from one unit finger with shorted dummies
+The pair measures 786 x 618 um (0.486 mm2), the half 391 x 592 um. Every capacitor over 30 x 30 um is a set
+of equal instances of at most 30 x 30 um, drawn as the schematic writes it, with its top plate on in, x or
+out. The cascode arrays of M2, M4CA and M4CB, the injector and the trim PMOS are each drawn from one unit finger with shorted dummies
 at the ends of the arrays, and each replica sits beside the device that it mirrors. Nothing is
 common-centroid yet.
 
@@ -40,8 +40,8 @@ trunks are the nearest to the rows.
    * - g3, g5
      - bottom plates of C3 and CA, the gate ends of RG3B and RG5, gates of M3 and M5
      - the bottom of the channel above the C3 row
-   * - g4
-     - bottom plates of CG1 to CG8, RG, gate of M4
+   * - g4a, g4b, ts
+     - bottom plates of CGA1 to CGA3 and CGB1 to CGB6, RG, RGB, RSH, gates of M4A and M4B, drain of SSH
      - the channel above the CG row
    * - d1
      - drain of MB, drain of M1, sources of the M2 array
@@ -49,8 +49,9 @@ trunks are the nearest to the rows.
    * - s3, f1
      - RF1, RF2, SF, M3, MS1, MS2
      - the channel above the C3 row
-   * - in, f2, s5, d4, out
-     - the input capacitors and M1, CF and RF2, M5 and CC, M4 and M4C, the output devices and the pin
+   * - in, f2, s5, d4a, d4b, out
+     - the input capacitors and M1, CF and RF2, M5 and CC, M4A and M4CA, M4B and M4CB, the output devices
+       and the pin
      - trunks
 
 The M2 row sends its bias nets and its bulk rail down with d1, so that x has the channel above the row to
@@ -58,8 +59,10 @@ itself. Tracks of nets shared by two rows lie between those of the lower row's o
 row's own nets, so that no stub crosses a stub of another net. The `uppermost` and `lowermost` lists move a
 shared net to the top or bottom of its channel, where most of its stubs arrive, and the script stops with an
 error if two stubs of different nets would then cross. A device whose gate goes down takes it from the lower
-gate bar. RG3B and RG5 end on the follower gates at their top, next to the bottom-plate tabs of C3 and CA,
-and CA has its tabs swapped left for right to keep its top plate next to RL4.
+gate bar. The feed-forward cascodes and the injector send their sources down, so that no source stub crosses
+the out strap, and d4a and d4b end in the channel below the cascodes. The nine units of C_G share one row,
+which sets the row width limit of 295 um. RG3B and RG5 end on the follower gates at their top, next to the
+bottom-plate tabs of C3 and CA, and CA has its tabs swapped left for right to keep its top plate next to RL4.
 
 Sign-off of the drawn pair
 --------------------------
@@ -73,8 +76,8 @@ and LVS catches it.
 Extracted netlist
 -----------------
 
-Magic extracts each finger of a multi-finger transistor as a device of its own, 1,854 fingers in the pair
-where the schematic has 130 devices. On that netlist the ac and noise benches took about 235 s each at tt,
+Magic extracts each finger of a multi-finger transistor as a device of its own, 1,808 fingers in the pair
+where the schematic has 136 transistors. On that netlist the ac and noise benches took about 235 s each at tt,
 against 16 and 15 s on the netlist that `make extracted` writes. `layout/merge_fingers.py` reads Magic's
 netlist of each cell and writes `build/extracted/lna_merged.spice` and `lna_half_merged.spice`:
 
@@ -111,12 +114,12 @@ that the schematic estimated before the rows moved onto the extracted pair.
      - of which to vss and vdd
    * - in
      - 40 fF
-     - 132 fF
-     - 80 fF
+     - 142 fF
+     - 87 fF
    * - x
      - 25 fF
-     - 43 fF
-     - 16 fF
+     - 38 fF
+     - 17 fF
    * - M3 gate (g3)
      - 10 fF
      - 21 fF
@@ -125,40 +128,41 @@ that the schematic estimated before the rows moved onto the extracted pair.
      - 10 fF
      - 26 fF
      - 21 fF
-   * - M4 gate (g4)
-     - 20 fF
-     - 147 fF
-     - 115 fF
+   * - M4 gates (g4a, g4b)
+     - 20 fF, as one net
+     - 53 and 114 fF
+     - 38 and 86 fF
    * - M1 drain (d1)
      - 10 fF
-     - 106 fF
-     - 57 fF
+     - 99 fF
+     - 55 fF
    * - f2
      - 20 fF
      - 96 fF
-     - 71 fF
+     - 72 fF
    * - M3 source (s3)
      - 15 fF
      - 62 fF
      - 23 fF
    * - out
      - 30 fF
-     - 172 fF
-     - 37 fF
+     - 167 fF
+     - 38 fF
    * - M5 source (s5)
      - 15 fF
      - 133 fF
      - 95 fF
-   * - M4 drain (d4)
-     - 10 fF
-     - 190 fF
-     - 86 fF
+   * - M4 drains (d4a, d4b)
+     - 10 fF, as one net
+     - 76 and 117 fF
+     - 42 and 61 fF
 
 Most of what is left belongs to the devices. A single 30 x 30 um MIM unit extracted alone gives 4.2 fF from
 its top plate to the substrate, 10.4 fF from its bottom plate and 3.0 fF between the plates, none of which the
-kit's MIM model holds. That accounts for about 100 fF of in, 107 fF of g4, 80 fF of f2 and of s5, 43 fF of
-out and 13 fF of each follower gate. The generated devices extracted alone give the metal of their own
-fingers: the M2 array couples x to d1 by 15 fF, and the gate of M4 carries 33 fF to vss.
+kit's MIM model holds. That accounts for about 100 fF of in, most of g4a and g4b, 80 fF of f2 and of s5,
+43 fF of out and 13 fF of each follower gate. The generated devices extracted alone give the metal of their
+own fingers: the M2 array couples x to d1 by 15 fF, and the gate of M4 carried 33 fF to vss before it was
+split.
 
 Floorplan and the binding rows
 ------------------------------
@@ -215,3 +219,88 @@ change for the added 20 fF, where a rise in S11 is a worse match.
 The follower gates and x still cost the most for each femtofarad, but what is left of their wiring is about
 15 fF on x and 6 fF on each gate. S11 in LG would gain about 0.35 dB if that wiring were removed altogether,
 so the LG match cannot reach -9 dB by floorplan alone.
+
+Split of the feed-forward device
+--------------------------------
+
+M4 was split into M4A and M4B with the LG shunt on the input after the runs in the README. The table gives
+the benches on the extracted pair before the split (6d5e4be) and after it, with ranges over the codes that
+each bench runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, before
+     - tt, after
+     - ss_hot, before
+     - ss_hot, after
+   * - least HG gain
+     - 12.38 dB
+     - 12.56 dB
+     - 11.35 dB
+     - 11.54 dB
+   * - gain step
+     - 9.51 to 11.00 dB
+     - 9.23 to 10.38 dB
+     - 9.59 to 11.07 dB
+     - 9.26 to 10.35 dB
+   * - S11, HG
+     - -9.28 to -9.18 dB
+     - -8.88 to -8.80 dB
+     - -7.15 to -7.11 dB
+     - -6.86 to -6.82 dB
+   * - S11, LG
+     - -8.04 to -8.01 dB
+     - -10.22 to -10.17 dB
+     - -7.11 to -7.10 dB
+     - -9.87 to -9.84 dB
+   * - least K, HG and LG
+     - 2.89, 13.29
+     - 2.85, 8.02
+     - 2.92, 14.10
+     - 2.85, 12.27
+   * - HG noise figure, trimmed (best code 7)
+     - 3.01 dB
+     - 3.02 dB
+     - 3.53 dB
+     - 3.54 dB
+   * - least headroom
+     - 70.7 mV (M4)
+     - 68.0 mV (M4A)
+     - 52.3 mV (PB3)
+     - 52.3 mV (PB3)
+   * - feedback loop phase margin
+     - 59.7 deg
+     - 60.1 deg
+     - 59.4 deg
+     - 59.9 deg
+   * - servo phase margin
+     - 69.3 deg
+     - 54.1 deg
+     - 73.5 deg
+     - 58.1 deg
+   * - HG power at code 7
+     - 28.76 mW
+     - 29.09 mW
+     - not run
+     - not run
+   * - tone gain after the supply ramp
+     - 15.27 dB
+     - 15.42 dB
+     - not run
+     - not run
+   * - LG IIP3, codes 0, 4, 7
+     - 6.59 to 7.02 dBm
+     - 8.63 to 9.62 dBm
+     - not run
+     - not run
+
+The LG match gains about 2.2 dB at tt and 2.7 dB at ss_hot, and the step moves down into the middle of its
+window. The HG match loses 0.4 dB at tt and 0.3 dB at ss_hot, which the schematic does not show, so it is
+the added capacitance on in and on the gates of M4A and M4B. Removing RSH, SSH and the wiring of ts from the
+netlist gives back 0.07 dB at tt. The rest is the 11 fF more on in and 18 fF more on the gates, from the
+ninth MIM unit and from the longer tracks of in and g4b, because CGB has a top-plate tab of its own next to
+CGA and its bottom-plate tab lies beyond CGA's. The servo's least phase margin is now in LG common mode,
+where its loop gain has risen by about 8 dB, and it is 51.0 deg at ff_cold. LG draws 8.8 to 9.7 mA less
+than before, because M4B and JB are off.

@@ -22,9 +22,9 @@ at the output, where M1's noise cancels when gm4 / gm5 = (2 + b A) / b.
        │                          R_F (LG short)          sink       ▼              ▼
       M2 (29 units:                │                                 out ◄──────────┘
        │  6 kept, 23 steered)     C_F ──► in                          │
-      d1 ◄── bleed (PMOS)                                            M4C (29 units: 6 kept, 23 steered)
+      d1 ◄── bleed (PMOS)                                            M4CA, M4CB (9 + 20 units)
        │                                                              │
-  in ─M1                                                 in ── C_G ──M4 (trimmed mirror)
+  in ─M1                                                 in ── C_G ──M4A, M4B (9 + 20 units, trimmed mirror)
        │                                                              │
       vss                            servo: out/2 against vdd/4 ──► injector gates
 ```
@@ -33,15 +33,18 @@ at the output, where M1's noise cancels when gm4 / gm5 = (2 + b A) / b.
 |---|---|---|
 | lna_in | cells/lna_in.sp | M1, cascode M2 as 6 kept and 23 steered units with their LG dump load, rppd load R_L, PMOS bleed into the cascode's source |
 | lna_fb | cells/lna_fb.sp | C_3 and follower M3 with its sinks (a second one in LG), R_F with its LG short, C_F, rhigh bias of the input |
-| lna_ff | cells/lna_ff.sp | C_G, M4 with cascode M4C as 6 kept and 23 steered units, the output level servo, the injector units with their LG switch |
+| lna_ff | cells/lna_ff.sp | C_G in two parts, M4 as the stacks M4A and M4B switched at their gates with cascodes M4CA and M4CB, the LG shunt on the input, the output level servo, the injector units with their LG switch |
 | lna_add | cells/lna_add.sp | C_A, follower M5 with its own sink, C_c from its source to out |
-| lna_trim | cells/lna_trim.sp | reference diode, PMOS lines, diode replicas of M1 and M4 with the 3-bit trim in M4's, cascode and bleed gate lines, the mode lines, the output level divider, the `hg` inverter |
+| lna_trim | cells/lna_trim.sp | reference diode, PMOS lines, diode replicas of M1 and M4 with the 3-bit trim in M4's, cascode and bleed gate lines, the mode lines (M4B's gate line among them), the output level divider, the `hg` inverter |
 | lna_half, lna | cells/lna_half.sp, cells/lna.sp | one half from the five blocks, and the pair, which joins each half's feedback return `fb` to its input and its servo input `sense` to its output |
 
-In LG the 23 steered units of both cascodes pass their current to dump loads and the matching injector units
-are switched off, so both paths carry 6/29 of their HG signal. Only bias lines are switched. The step is a
-ratio of unit counts, and on the extracted pair it holds between 9.4 and 11.5 dB over the corners of CI,
-every pair of codes and the mismatch samples.
+In LG the 23 steered units of the input cascode pass their current to a dump load, so the x path carries
+6/29 of its HG signal. The feed-forward device is two stacks switched at their gates, M4A with 9 units and
+M4B with 20. In LG the gate lines of M4B and of its cascode M4CB are clamped to vss and the matching injector
+units are turned off, so the feed-forward path carries 9/29 of its HG signal. M4B's part of C_G then
+terminates the input in series with an 82 ohm resistor and a switch to vss, which is the only switch in a
+signal path. The step is set by the unit counts, and on the extracted pair it lies between 9.2 and 10.4 dB at
+tt and ss_hot over every pair of codes.
 
 ## Pins
 
@@ -79,6 +82,8 @@ tt, ss_cold, ss_hot and ff_cold are below.
 | headroom (own row) | at least 50 mV | 52.3 mV at ss_hot | yes |
 | trim_centre, trim_centre_mismatch | code 1 to 6 | 7 at every corner and sample | no |
 | trim_loss rows (own rows), both modes, corners and samples | at most 0.1 dB | 0 | yes |
+
+The split of M4 into M4A and M4B came after that run, and its figures at tt and ss_hot are in doc/layout.rst.
 
 The rows that are missed stand in `signoff/pending` with their attempts in doc/failures.rst. The drawn pair
 and half pass DRC and LVS in `signoff/lna_pair.toml`, and the three planted faults are caught. The crossings
