@@ -16,6 +16,9 @@ XSS2 e3 hgb vss vss sg13_lv_nmos w=60u l=0.13u ng=12
 * 1.8 um lowers r_f, which the match at the band edge needs
 XRF1 s3 f1 vss rppd w=4u l=1.8u
 XRF2 f1 f2 vss rppd w=10u l=0.5u
+* 150 fF across rf1 puts a lead in the feedback near 5 GHz, which holds the hg match against x's pole at
+* ss hot for less noise than a shorter rf1; bottom plate on the follower's source
+XCL f1 s3 cap_cmim w=10u l=10u
 XSF s3 hgb f1 vss sg13_lv_nmos w=100u l=0.13u ng=20
 
 * feedback coupling, top plates on the input

@@ -24,6 +24,7 @@ array set size {
     SS2    {w 60 l 0.13 ng 12}
     RF1    {w 4 l 1.8}
     RF2    {w 10 l 0.5}
+    CL     {w 10 l 10}
     SF     {w 100 l 0.13 ng 20}
     CF1    {w 30 l 30}
     CF2    {w 30 l 30}
@@ -180,6 +181,7 @@ array set device {
     SS2    {nmos e3 hgb vss}
     RF1    {rppd s3 f1}
     RF2    {rppd f1 f2}
+    CL     {cmim f1 s3}
     SF     {nmos s3 hgb f1}
     CF1    {cmim fb f2}
     CF2    {cmim fb f2}
@@ -395,7 +397,7 @@ set rows {
     {N4R M4B M4A SSH}
     {PBL MB}
     {NB2 DNA M2B M2A M2D DNB N1R M1}
-    {RDI RG3B M3 C3 RL1 RL2 RL3 RL4 CA RG5 M5 RF1 RF2}
+    {RDI RG3B M3 C3 RL1 RL2 RL3 RL4 CA RG5 M5 RF1 CL RF2}
     {NBL NG3 NPC NP MR MS1 MS2 SS2 MS5 SF}
     {T0 T1 T2 SHN SHC SLN SLC S4HN S4HC S4BN S4BC SJN IN}
     {MP MPC PB1 PB2 PB3 DPA PTT PT0 PT1 PT2 DPB U0 U1 U2 SHP SLP S4HP S4BP IP}
