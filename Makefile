@@ -92,11 +92,13 @@ $(LAYOUT)/lna.gds $(LAYOUT)/lna_half.gds &: layout/lna.tcl layout/lna_half.tcl l
 	done
 
 # Magic's extraction of the pair and of the half, with its fingers merged into the schematic's devices
+# the feedback loop's nets keep their small couplings, which grounded would cost 0.06 dB of hg match at ss_hot
+FEEDBACK_NETS := x xfb_g3 xadd_g5 xin_d1 xfb_s3 xfb_f1 xfb_f2 xadd_s5
 extracted: $(EXTRACTED)/lna_merged.spice $(EXTRACTED)/lna_half_merged.spice
 
 $(EXTRACTED)/%_merged.spice: $(LAYOUT)/lna.gds $(LAYOUT)/lna_half.gds layout/merge_fingers.py $(wildcard cells/*.sp)
 	$(IN_VENV) signoff extract signoff/lna_pair.toml $*
-	python3 layout/merge_fingers.py $(EXTRACTED)/$*.spice cells/$*.sp $@ --cell $*
+	python3 layout/merge_fingers.py $(EXTRACTED)/$*.spice cells/$*.sp $@ --cell $* --keep $(FEEDBACK_NETS)
 
 layout-png: $(LAYOUT)/lna.gds
 	klayout -b -r layout/layout_png.py -rd gds=$(LAYOUT)/lna.gds -rd png=$(LAYOUT_PNG) \

@@ -13,7 +13,7 @@ written to build/layout and is never committed.
 
 The picture is made by `make layout-png`.
 
-The pair measures 786 x 618 um (0.486 mm2), the half 391 x 592 um. Every capacitor over 30 x 30 um is a set
+The pair measures 786 x 605 um (0.475 mm2), the half 391 x 580 um. Every capacitor over 30 x 30 um is a set
 of equal instances of at most 30 x 30 um, drawn as the schematic writes it, with its top plate on in, x or
 out. The cascode arrays of M2, M4CA and M4CB, the injector and the trim PMOS are each drawn from one unit finger with shorted dummies
 at the ends of the arrays, and each replica sits beside the device that it mirrors. Nothing is
@@ -93,27 +93,33 @@ and LVS catches it.
 Extracted netlist
 -----------------
 
-Magic extracts each finger of a multi-finger transistor as a device of its own, 1,808 fingers in the pair
-where the schematic has 136 transistors. On that netlist the ac and noise benches took about 235 s each at tt,
+Magic extracts each finger of a multi-finger transistor as a device of its own, 1,800 fingers in the pair,
+which the merge writes as 138 devices. On that netlist the ac and noise benches took about 235 s each at tt,
 against 16 and 15 s on the netlist that `make extracted` writes. `layout/merge_fingers.py` reads Magic's
 netlist of each cell and writes `build/extracted/lna_merged.spice` and `lna_half_merged.spice`:
 
-* fingers with the same gate, bulk, length and channel nets become one device with the kit's ng and the sums
-  of their widths, junction areas and perimeters, named after the schematic device with those nets
-  (xp_xin_xm1 for Xp, Xin, XM1), with the schematic's drain first;
+* fingers with the same gate, bulk, length and channel nets become one device of the finger's width with
+  m set to the number of fingers and the fingers' mean junction areas and perimeters, named after the
+  schematic device with those nets (xp_xin_xm1 for Xp, Xin, XM1), with the schematic's drain first;
 * a coupling capacitor under 1 fF between two nets of one half is replaced by a capacitor of its value from
-  each net to vss, and every capacitor between the halves is kept.
+  each net to vss, except on the nets of the feedback loop (x, g3, g5, d1, s3, f1, f2 and s5), and every
+  capacitor between the halves is kept. Grounded, the couplings of those nets made the HG match 0.06 dB
+  worse than on Magic's netlist at ss_hot. Kept on every net, they made a transient nine times slower.
 
 signoff/lna.toml lists these netlists as the extraction of lna and lna_half, so every binding row runs on
 them, and the op bench reads the devices by those names.
 
-Magic's fingers carry the kit's post-layout parameters (pre_layout=0) with ng=1 each. With ng=1 the kit's
-model gives each finger about the gate capacitance that a whole device has per finger before layout: M1's
-40 fingers hold 240 fF at its bias, the schematic's device 236 fF, and one device of 40 fingers with the
-post-layout parameters 162 fF. The merged devices therefore take the pre-layout parameters, which keeps the
-gate capacitance of Magic's netlist. At tt the merged netlist gave S11 of -7.55 and -7.22 dB (HG, LG), a least
-HG gain of 11.89 dB and an NF of 3.00 dB on the floorplan before the present one, where Magic's own netlist
-gave -7.33 and -7.07 dB, 11.78 dB and 3.04 dB.
+Magic's fingers carry the kit's post-layout parameters (pre_layout=0) with ng=1 each. The kit's overlap
+length, charge length and fringe capacitance follow pre_layout, and the fringe is divided by ng, so a merged
+device keeps ng=1 and pre_layout=0 and only multiplies the finger. Junction charge is linear in the areas
+and perimeters, so their mean over the fingers with m gives the fingers' sum. An earlier merge wrote one
+device with ng and the pre-layout parameters. It read 0.4 dB better S11 and 0.2 dB more gain than Magic's
+own netlist at ss_hot.
+
+The agreement bench of signoff/lna.toml runs the ac, sp and noise decks on both netlists at tt and ss_hot
+and holds the reduced netlist to Magic's own within 0.05 dB on the least HG gain, the worst S11 of both
+modes and the trimmed HG noise figure (rows netlist_gain_hg, netlist_s11_hg, netlist_s11_lg and
+netlist_nf_hg). On Magic's netlist the three decks take about 4 minutes at tt.
 
 Extracted capacitance
 ---------------------
@@ -131,12 +137,12 @@ that the schematic estimated before the rows moved onto the extracted pair.
      - of which to vss and vdd
    * - in
      - 40 fF
-     - 121 fF
-     - 72 fF
+     - 131 fF
+     - 80 fF
    * - x
      - 25 fF
      - 30 fF
-     - 15 fF
+     - 16 fF
    * - M3 gate (g3)
      - 10 fF
      - 17 fF
@@ -145,10 +151,10 @@ that the schematic estimated before the rows moved onto the extracted pair.
      - 10 fF
      - 18 fF
      - 15 fF
-   * - M4 gate (g4)
-     - 20 fF
-     - 149 fF
-     - 116 fF
+   * - M4 gates (g4a, g4b)
+     - 20 fF, as one net
+     - 53 and 114 fF
+     - 38 and 86 fF
    * - M1 drain (d1)
      - 10 fF
      - 68 fF
@@ -156,23 +162,23 @@ that the schematic estimated before the rows moved onto the extracted pair.
    * - f2
      - 20 fF
      - 93 fF
-     - 69 fF
+     - 70 fF
    * - M3 source (s3)
      - 15 fF
-     - 62 fF
-     - 23 fF
+     - 69 fF
+     - 28 fF
    * - out
      - 30 fF
      - 167 fF
      - 38 fF
    * - M5 source (s5)
      - 15 fF
-     - 125 fF
+     - 126 fF
      - 91 fF
-   * - M4 drain (d4)
-     - 10 fF
-     - 189 fF
-     - 85 fF
+   * - M4 drains (d4a, d4b)
+     - 10 fF, as one net
+     - 75 and 116 fF
+     - 42 and 60 fF
 
 Most of what is left belongs to the devices. A single 30 x 30 um MIM unit extracted alone gives 4.2 fF from
 its top plate to the substrate, 10.4 fF from its bottom plate and 3.0 fF between the plates, none of which the
