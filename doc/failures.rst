@@ -461,154 +461,9 @@ in the benches.
      - 5, 3.06 dB
      - dropped, trim loss above 0.1 dB
 
-The analysis of attempt 2 held that M4's own noise outweighs the cancelling balance inside the range. In the
-reduced half-circuit of the second review (W4), with I5 at 0.42 mA, a test current at d1 had cancelled best
-near 0.65 of the code-4 current. The extracted pair does not bear that out. Each device's contribution to
-the noise factor, as a percentage of the source's noise (both halves, tt), shows what moves with the code:
-
-.. list-table::
-   :header-rows: 1
-
-   * - contribution
-     - 0.8 GHz, codes 0, 4, 7
-     - 2.5 GHz, codes 0, 4, 7
-   * - M4
-     - 36.7, 37.0, 37.2
-     - 24.8, 25.0, 25.2
-   * - M1, its bleed and M2
-     - 5.5, 5.1, 5.0
-     - 25.6, 22.8, 21.3
-   * - injector JA, JB, their resistors and switch
-     - 28.3, 27.2, 26.5
-     - 21.3, 20.1, 19.3
-   * - adder M5 and its sink
-     - 9.4, 8.5, 8.0
-     - 8.1, 7.3, 6.8
-   * - others (R_F, M3, its sink, M4C and the rest)
-     - 22.9, 22.9, 22.9
-     - 29.0, 28.3, 28.0
-   * - NF
-     - 3.07, 3.03, 3.00 dB
-     - 3.20, 3.09, 3.02 dB
-
-As shares of the output noise, M4 makes 18.1 to 18.6 % at 0.8 GHz, 15.3 to 15.9 % at 1.5 GHz and 11.9 to
-12.6 % at 2.5 GHz over codes 0 to 7, and M1 makes 2.0 to 1.8 %, 4.3 to 3.7 % and 8.3 to 7.1 %. M4's own
-contribution is flat. The noise on out (injector and adder) falls as the gain rises with gm4, and M1 stays
-under-cancelled at 2.5 GHz, where the worst NF lies at every code. M1's contribution at 0.8 GHz is least near
-7 mA, close to code 7, while at 2.5 GHz it still falls at 10.5 mA, so the balance at the band edge lies far
-above the range.
-
-Attempt 3 moved M1's balance at 0.8 GHz below the range (its contribution then rises with the code), but
-the falling noise of the injector and the adder outweighs it, so NF still fell at every corner:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - I5 at 0.47 mA, codes 0, 4, 7
-     - M5 at 40 um, codes 0, 4, 7
-   * - tt
-     - 3.296, 3.251, 3.229 dB
-     - 3.246, 3.176, 3.153 dB
-   * - ss_cold
-     - 2.633, 2.585, 2.566 dB
-     - 2.644, 2.545, 2.504 dB
-   * - ss_hot
-     - 3.741, 3.611, 3.547 dB
-     - 3.752, 3.622, 3.548 dB
-   * - ff_cold
-     - 2.971, 2.941, 2.929 dB
-     - 2.884, 2.854, 2.841 dB
-
-In attempt 4 NF keeps falling until M4 leaves saturation, and its least value lies where M4 keeps less than
-the 50 mV of row headroom at every corner. At code 7 M4 keeps 71 mV at tt, 90 mV at ss_cold, 83 mV at ss_hot
-and 57 mV at ff_cold.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - I4 per half
-     - NF
-     - M4, V_DS - V_DSsat
-     - supply power
-   * - tt
-     - 7.97, 8.84, 9.69, 10.51 mA
-     - 2.983, 2.975, 2.977, 2.987 dB
-     - 53, 36, 21, 6 mV
-     - 30.7, 32.9, 34.9, 36.9 mW
-   * - ss_cold
-     - 7.14, 7.94, 8.73, 9.49 mA
-     - 2.394, 2.347, 2.336, 2.340 dB
-     - 73, 57, 42, 28 mV
-     - (row at tt only)
-   * - ss_hot
-     - 7.46, 8.28, 9.07, 9.82 mA
-     - 3.434, 3.379, 3.344, 3.328 dB
-     - 65, 48, 31, 15 mV
-     - (row at tt only)
-   * - ff_cold
-     - 8.80, 9.75, 10.66, 11.55 mA
-     - 2.700, 2.704, 2.717, 2.738 dB
-     - 38, 22, 6, -8 mV
-     - (row at tt only)
-
-Reaching the optimum at tt needs 32.9 mW against the 30 mW of row power_hg, and its headroom is short at
-every corner.
-
-Attempt 5 tested whether the high-frequency balance could be moved with the phase of the adder path. The
-lag made the cancellation worse at every code (3.55 dB at code 7, and 4.33 dB with 700 ohm). A capacitor
-of 150 fF from x to s5 instead lowered NF by about 0.05 dB at every code, but left its slope (S11 and
-stability were not run with it).
-
-Attempt 6 splits the adder sink into 33 um of base and units of 5, 10 and 20 um whose gates take nb
-while hg is high and their bit is low, so I5 falls from 0.88 mA at code 0 to 0.43 mA at code 7 and keeps 0.6
-mA at code 4. The figure at 0.8 GHz then rises with the code while the one at 2.5 GHz falls, and the best
-code lies where they cross. NF per code, worst over the band, from the noise bench on the extracted pair
-(single runs per corner, and the 10 samples at tt):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - feed-forward trim alone, codes 0 to 7
-     - attempt 6, codes 0 to 7
-   * - tt
-     - 3.198 3.166 3.137 3.110 3.085 3.062 3.041 3.021 (best 7)
-     - 3.196 3.156 3.123 3.095 3.075 3.062 3.138 3.250 (best 5)
-   * - ss_cold
-     - 2.621 2.593 2.566 2.541 2.518 2.497 2.476 2.458 (best 7)
-     - 2.666 2.622 2.582 2.546 2.516 2.492 2.476 2.571 (best 6)
-   * - ss_hot
-     - 3.721 3.684 3.650 3.619 3.589 3.562 3.536 3.512 (best 7)
-     - 3.755 3.704 3.658 3.618 3.585 3.559 3.543 3.572 (best 6)
-   * - ff_cold
-     - 2.749 2.739 2.731 2.724 2.718 2.713 2.709 2.705 (best 7)
-     - 2.702 2.676 2.656 2.641 2.666 2.741 2.833 2.947 (best 3)
-   * - tt, 10 samples
-     - best 7 in every sample, 2.972 to 3.095 dB
-     - best 4 or 5, 2.998 to 3.122 dB
-
-The tester's procedure reads the noise figure at 1.5 GHz only, and there it follows the figure at 0.8 GHz,
-so it picks code 0 to 2 where the best code is 5 or 6. Rows trim_loss_hg and trim_loss_hg_mismatch, which
-were 0 at every corner, came to 0.094 dB at tt, 0.105 dB at ss_cold, 0.116 dB at ss_hot, 0.061 dB at
-ff_cold and 0.087 to 0.125 dB in the samples (4 of 10 above 0.1 dB). In the scratch copy no pair of step and
-code-4 current kept the best code inside at every corner with the loss under 0.1 dB. At ss_hot a step of 26
-uA left the best code at 7, one of 52 uA put it at 6 by 0.4 mdB with a loss of 0.11 dB, and one of 104 uA
-gave a loss of 0.15 dB. A code-4 current of 0.52 mA with steps of 26 uA gave best code 0 at ff_cold.
-
-The other rows held in single runs per corner, with the figures before the change in parentheses: least HG
-gain 12.62 dB at tt and 11.67 dB at ss_hot (12.53 and 11.57 dB), gain_step 9.22 to 11.41 dB (9.46 to 11.45
-dB), s11_hg -9.55 dB at tt and -9.46 dB at ss_cold (-9.61 and -9.58 dB), k_hg at least 2.58 (2.74), supply
-power 28.2 mW (28.6 mW). Headroom, both loop margins and the LG trim loss did not change, and DRC and LVS were
-clean. The change was reverted.
-
-Three faults of the first cuts of attempt 6 are worth keeping. With the units also trimmed in LG, the LG
-gain at code 0 fell by up to 0.4 dB and gain_step reached 11.63 dB at ss_cold, so the units were switched
-off in LG. In that cut the noise bench's operating point at ss_cold and code 0 also held out at 11 mV (NF
-5.10 dB), a false DC solution that the later cuts did not reach. The pass that feeds the unit gates then
-floated in LG, and the ac bench's operating point at LG code 2 at ss_cold came out with a gain of 2.8 dB
-until that node was clamped.
+The records of the attempts, with their figures per corner and code, are doc/records/trim_optimum_balance.rst
+(attempts 1 and 2), doc/records/trim_optimum_feed_forward.rst (3 to 5) and
+doc/records/trim_optimum_adder_sink.rst (6).
 
 The rows stay in signoff/pending. The best code lies inside the range only when something other than I4
 falls with the code, and the tester's 1.5 GHz estimate then misses the worst-band optimum by more than the
