@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers given only the requirements and the plan, and a second
 set of cases was worked through the plan later. The first built circuit was then reviewed against its corners
 (R10 to R17), its revision got a fresh review of its plan (V1 to V5), and the circuit as revised got another
-(W findings). Each finding names the bench, row or test that covers it and its result on the schematic in the
+(W findings). The drawn pair got a review of its own (X1 to X5), and the split of the feed-forward
+device a fresh review of its plan (Y1 to Y7), each with the run that covers it. Each finding names the bench, row or test that covers it and its result on the schematic in the
 full run of `signoff run signoff/lna.toml` at dde3c67, at tt unless a corner is named; a figure said to be
 on the extracted pair comes from the run whose table the README gives. No limit
 was eased.
@@ -39,7 +40,8 @@ Findings on the plan
      - serious
      - M4 is 320 um at 6.4 mA with a cascode, and the input capacitance is printed per mode.
      - cin_hg_ff and cin_lg_ff of the sp bench at 1.5 GHz: 141 to 169 fF in HG and about 800 fF in LG,
-       besides the 150 fF pad (the feedback loop cancels more of it in HG); rows s11_hg and s11_lg
+       with the 150 fF pad, because the sp ports sit on the pad nets (the feedback loop cancels more of it
+       in HG); rows s11_hg and s11_lg
    * - R4
      - HG, ss_hot, band edges. The noise budget left out the injector, M3's sink and the bias resistors.
      - serious
@@ -286,3 +288,115 @@ cases through a reduced half-circuit of its own with the kit's devices. Its abso
      - minor
      - The dump load was lowered from about 100 to 90 ohm.
      - row headroom in LG at code 7 (M4CD 51 mV at ss_hot) and row gain_step
+
+Review of the drawn pair
+------------------------
+
+The drawn pair was read as netlists, benches and logs, its sign-off run was repeated on a clean clone, and
+single benches were run on the merged extracted netlist and on Magic's own per-finger netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - X1
+     - ss_hot, every code: the merged netlist read better than Magic's own (S11 HG -7.54 against -7.14 dB,
+       least HG gain 11.55 against 11.35 dB), because its devices took ng=N with the kit's pre-layout
+       parameters, and the kit's overlap, charge length and fringe follow both.
+     - serious
+     - The fingers are merged as m copies of Magic's own finger device (ng=1, pre_layout=0).
+     - rows netlist_gain_hg, netlist_s11_hg, netlist_s11_lg and netlist_nf_hg (agreement bench, at most
+       0.05 dB at tt and ss_hot): at most 0.0006, 0.0125, 0.0091 and 0.0011 dB in the last full run of signoff/lna.toml
+   * - X2
+     - LG, tt, code 4, one 2.1 GHz tone: -0.96 dB of gain at -6 dBm and out's mean 0.18 V low, because M4's
+       rectified current has no common-mode path at out. The datasheet's LG P1dB of -2.9 dBm is the model's
+       cubic.
+     - serious
+     - Open: input P1dB from transistor transients in both modes, and a common-mode path at out if one costs
+       no row.
+     - not yet covered, listed in signoff/pending under compression
+   * - X3
+     - ss_cold with the mismatch libraries, HG code 7 against LG code 0: step 11.500 dB in one seed against
+       11.5 dB, nominal 11.36 dB.
+     - serious
+     - Open: the step is to be centred and held by a mismatch row at ss_cold as well as tt.
+     - row gain_step_mismatch at tt; listed in signoff/pending under step_centre
+   * - X4
+     - The pending text of s11_lg gave about 1.1 pF per side, and an earlier finding said that the printed
+       input capacitance excludes the pad, but the sp ports sit on the pad nets, so it includes it.
+     - minor
+     - Corrected: R3 says that the printed capacitance includes the pad, and the s11_lg row is met, so its
+       pending text is gone.
+     - reading
+   * - X5
+     - HG, ss_hot: gain_hg is bounded near 14.0 dB at 2.5 GHz inside 30 mW with the five blocks (out 843 fF
+       against 13.9 mS, x 197 fF against 3.24 mS on the merged netlist).
+     - fatal
+     - None within the specification's power row; the row is out of reach and stays printed with its best
+       figure (doc/failures.rst, "Band-edge bound at ss_hot").
+     - row gain_hg: 11.89 dB at ss_hot, missed and listed as out of reach
+
+Review of the two-stack feed-forward
+------------------------------------
+
+A reviewer given only the specification and the revised plan (M4 and its cascode as stacks of 9 and 20
+units switched at their gates, an LG shunt from M4B's gate, the injector split as M4, M5 at 40 um and RF1
+at 1.8 um, tighter wiring of x, g3, g5 and in) worked these cases by hand and with small decks on the kit's
+devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - Y1
+     - HG, every corner: the plan's own figures give 12.8 dB at tt and 11.8 dB at ss_hot, because out and x
+       still have their poles near 2.6 GHz at ss_hot, and 12 fF off x moves x's pole by only 0.17 GHz.
+     - fatal
+     - None within this revision; the row stays unmet at every corner with its best figure.
+     - row gain_hg: 12.91 dB at tt, 13.34 dB at ss_cold, 11.89 dB at ss_hot and 13.85 dB at ff_cold, missed and listed
+   * - Y2
+     - LG, two tones at 2.10 and 2.18 GHz: with M4CB's gate on vcas4 in LG, d4b floats and M4CB links it to
+       out through a near-threshold channel, which rectifies out's swing and costs up to 13 dB of the
+       feed-forward branch's IIP3.
+     - serious
+     - M4CB takes the switched line vcas4h, clamped to vss in LG.
+     - row iip3_lg at every corner: 9.39 to 9.67 dBm at tt over codes 0, 4 and 7, and 7.40 dBm at ss_cold, the worst corner
+   * - Y3
+     - HG, ss_hot: S11 HG -8.28 dB without the wiring targets, -9.68 dB with them, so the row passes only if
+       about half of each target is drawn.
+     - serious
+     - The wiring is drawn and extracted before the rows are judged, and the crossings are run.
+     - row s11_hg on the extracted pair: drawn and judged on the reduced netlist, -9.24 dB at ss_hot with the tighter wiring, and -9.65 dB with 150 fF across RF1, which wins back what the split lost (doc/failures.rst, "Input match on the extracted pair"). The crossings are not yet run on it and are listed
+   * - Y4
+     - ss_cold, code 7: injector fingers at 0.7 of their width need vinj at 0.16 V, and a 3 sigma sample of
+       M4's replica needs 0.10 V, where the servo's output device leaves saturation.
+     - serious
+     - The injector keeps its finger width and degeneration and is only resplit 18 to 40 fingers. Halving
+       the degeneration instead raised HG NF by 0.2 dB at ss_hot.
+     - row headroom, 52.3 mV worst (ss_hot), and row servo_stability, 51.0 deg worst (ff_cold)
+   * - Y5
+     - ss_cold, code 7: the narrower injector's V_DSsat leaves out 162 mV of upward swing.
+     - minor
+     - The same as Y4.
+     - row headroom, as Y4
+   * - Y6
+     - tt: M5 at 40 um and RF1 at 1.8 um raise NF by 0.30 dB, over the 3.0 dB stretch row.
+     - minor
+     - Kept for the match, and the stretch row is printed as missed.
+     - rows nf_hg and nf_hg_stretch: nf_hg 3.79 dB at ss_hot, met, and nf_hg_stretch 3.31 dB at tt, missed
+   * - Y7
+     - LG to HG mode change: g4b charges through RGB with about 0.4 us while JB's gate follows vinj at once,
+       so up to 4.5 mA of unsunk current drives out to the rail for 1 to 2 us.
+     - minor
+     - None, because mode is a static pin and the servo recovers.
+     - not covered; mode changes are not run in CI

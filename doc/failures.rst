@@ -408,6 +408,22 @@ from its top plate and 10.4 fF from its bottom plate to the substrate, which the
        schematic with 70 % of the first extraction's net capacitance lumped to ground (not adopted)
      - -10.1, -9.2 dB
      - -8.5, -7.9 dB
+   * - 4
+     - M5 from 60 to 40 um, RF1 from 2.1 to 1.8 um, the followers drawn beside C3 and CA with their gates on
+       the bottom plates, half contacts on M1, M2 and the followers (x from 38 to 30 fF, g3 from 21 to 17 fF,
+       g5 from 26 to 18 fF, in from 132 to 121 fF)
+     - -11.90, -8.47 dB (reduced netlist)
+     - -9.24, -7.64 dB (reduced netlist)
+   * - 5
+     - M4 and its cascode split into stacks of 9 and 20 units switched at their gates, M4B's gate shunted
+       to vss through 82 ohm and a switch in LG, the injector split 18 to 40 fingers, on the floorplan of
+       attempt 2
+     - -8.80, -10.17 dB (reduced netlist)
+     - -6.82, -9.84 dB (reduced netlist)
+   * - 6
+     - attempts 4 and 5 together, and 150 fF across RF1
+     - -11.31, -10.24 dB (reduced netlist)
+     - -9.65, -10.12 dB (reduced netlist)
 
 Attempt 3 pays for the match in noise. Every change that lowers the HG input resistance at ss_hot costs
 about 0.15 dB of NF for each dB of S11, because the mismatched input had given up to 2.5 dB of voltage gain
@@ -416,8 +432,36 @@ with its former wire estimates, and to 4.04 dB at ss_hot with the whole first ex
 row nf_hg. A larger capacitor across RF1 (18 x 18 um) cost 0.48 dB of NF at 2.4 GHz, a shorter RF1 took NF at
 0.8 GHz to 3.60 dB, R_L at 400 ohm left M2A 20 mV of headroom at ss_hot, and more CF units or the LG sink above
 1.6 mA broke the op bench's settling or headroom. The figures of attempts 1 and 2 on the merged netlist are from full runs of
-signoff/lna.toml (attempt 2: the clean-clone run whose table the README gives). The rows stay in
-signoff/pending with those figures.
+signoff/lna.toml (attempt 2: the clean-clone run of an earlier design).
+
+Attempts 4 to 6 were judged on the reduced netlist that the agreement bench holds within 0.05 dB of
+Magic's own per-finger netlist (the earlier merged netlist read 0.4 dB better at ss_hot, so the merged figures of
+attempts 1 and 2 were optimistic). In HG the loop's nets cost most for each femtofarad: 10 fF on g3, x
+or g5 cost 0.42 to 0.48 dB of S11 at ss_hot, 10 fF on in 0.08 dB. In LG the input held 68 ohm with 1017 fF
+at 2.5 GHz at ss_hot, where -9 dB needs either less capacitance or less resistance, and no floorplan could
+give enough. Attempt 5 takes M4B off the input in LG (160 fF less) and reuses its coupling capacitor as
+the series element of an LG termination, which costs 0.013 dB of HG NF. It lost 0.3 dB of the HG match to
+the ninth C_G unit and the longer in and g4b tracks, which attempt 6 wins back with a lead across RF1 for
+0.13 dB of NF at ss_hot (a shorter RF1 of 1.6 um gave the same match for 0.15 dB). Attempt 6 meets both rows
+at every corner with 0.65 dB of margin in HG (ss_hot) and 0.77 dB in LG (ff_cold), at an HG NF of 3.79 dB at
+ss_hot and 3.31 dB at tt, in the last full run of signoff/lna.toml.
+
+Two edits of the reduced netlist were dropped. A 20 pF ideal capacitor on each cascode gate line raised the
+least HG gain by 0.3 dB at ss_hot but made the HG match 0.35 dB worse, because the bouncing gate of M4's
+cascode had given the input some of its real part. Injector fingers at 0.7 of their width raised the gain
+by 0.16 dB but left the servo's output at 0.16 V at ss_cold, code 7, and restoring its range by halving the
+degeneration raised HG NF by 0.2 dB at ss_hot.
+
+Gain step set by the steered units' gate lines
+----------------------------------------------
+
+Before the split of M4, the gain step at 1.5 GHz was 10.3 dB at tt where the unit count alone gives 13.7 dB.
+The gate lines of the steered units (vcasl and vcas4l, 0.6 pF each against the gates of 23 units) bounce at
+RF, so the steered units pass less of the signal and the kept units more: in LG the feed-forward current at
+out was 0.297 of its HG value at 1.5 GHz, not 6/29 = 0.207. With every cascode gate line held by an ideal
+20 pF the step rose to 10.8 to 12.2 dB at ss_hot. The split M4 takes 9 of 29 units in LG, a ratio that holds
+without the bounce, and the step is 9.10 to 10.60 dB over the corners of CI in the last full run. The input
+cascode still steers at its gates, so the x path keeps part of that dependence.
 
 Trim optimum at the end of the range
 ------------------------------------
