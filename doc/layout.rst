@@ -296,9 +296,10 @@ floorplan were removed altogether, so the LG match cannot reach -9 dB by floorpl
 Split of the feed-forward device
 --------------------------------
 
-M4 was split into M4A and M4B with the LG shunt on the input after the runs in the README. The table gives
-the benches on the extracted pair before the split (6d5e4be) and after it, with ranges over the codes that
-each bench runs.
+M4 was split into M4A and M4B with the LG shunt on the input on the floorplan before the followers moved
+beside their capacitors. The table gives the benches on the extracted pair of that floorplan before the split
+(6d5e4be) and after it, with ranges over the codes that each bench runs. The lead across RF1 that came with
+the merge of both changes wins back the HG match that the split lost (doc/failures.rst).
 
 .. list-table::
    :header-rows: 1

@@ -32,7 +32,7 @@ at the output, where M1's noise cancels when gm4 / gm5 = (2 + b A) / b.
 | block | file | contents |
 |---|---|---|
 | lna_in | cells/lna_in.sp | M1, cascode M2 as 6 kept and 23 steered units with their LG dump load, rppd load R_L, PMOS bleed into the cascode's source |
-| lna_fb | cells/lna_fb.sp | C_3 and follower M3 with its sinks (a second one in LG), R_F with its LG short, C_F, rhigh bias of the input |
+| lna_fb | cells/lna_fb.sp | C_3 and follower M3 with its sinks (a second one in LG), R_F with its LG short and a lead capacitor across its upper part, C_F, rhigh bias of the input |
 | lna_ff | cells/lna_ff.sp | C_G in two parts, M4 as the stacks M4A and M4B switched at their gates with cascodes M4CA and M4CB, the LG shunt on the input, the output level servo, the injector units with their LG switch |
 | lna_add | cells/lna_add.sp | C_A, follower M5 with its own sink, C_c from its source to out |
 | lna_trim | cells/lna_trim.sp | reference diode, PMOS lines, diode replicas of M1 and M4 with the 3-bit trim in M4's, cascode and bleed gate lines, the mode lines (M4B's gate line among them), the output level divider, the `hg` inverter |
@@ -42,9 +42,9 @@ In LG the 23 steered units of the input cascode pass their current to a dump loa
 6/29 of its HG signal. The feed-forward device is two stacks switched at their gates, M4A with 9 units and
 M4B with 20. In LG the gate lines of M4B and of its cascode M4CB are clamped to vss and the matching injector
 units are turned off, so the feed-forward path carries 9/29 of its HG signal. M4B's part of C_G then
-terminates the input in series with an 82 ohm resistor and a switch to vss, which is the only switch in a
-signal path. The step is set by the unit counts, and on the extracted pair it lies between 9.2 and 10.4 dB at
-tt and ss_hot over every pair of codes.
+terminates the input in series with an 82 ohm resistor and a switch to vss. The step is set by the unit
+counts, and on the extracted pair it lies between 9.1 and 10.6 dB over the corners of CI and every pair of
+codes.
 
 ## Pins
 
@@ -63,32 +63,32 @@ Mode and trim are static pins decoded by one inverter, so the IP has no logic, n
 
 doc/datasheet.rst gives every row at mid-code and trimmed, at each corner and in the mismatch samples,
 with the figures for integration and the trim procedure. Its tables come from `signoff run
-signoff/lna.toml` in `make test` on a clean clone at c74c3c8, on the extracted pair (Magic's extraction with
-its fingers merged, doc/layout.rst) with 150 fF of pad on each input. The worst figures of that run over
-tt, ss_cold, ss_hot and ff_cold are below.
+signoff/lna.toml` in `make test` of `.ci/run` on a clean clone at f63c3ff, on the extracted pair (Magic's
+extraction reduced as in doc/layout.rst, which the agreement bench holds within 0.05 dB of Magic's own
+netlist) with 150 fF of pad on each input. The worst figures of that run over tt, ss_cold, ss_hot and
+ff_cold are below.
 
 | row | limit | worst | met |
 |---|---|---|---|
-| gain_hg: HG gain, pins to mixer load, least over 0.8 to 2.5 GHz and every code | at least 14 dB | 11.55 dB at ss_hot (12.54 dB at tt) | no |
-| gain_step, and in 10 mismatch samples | 8.5 to 11.5 dB | 9.40 to 11.36 dB, samples 9.37 to 11.17 dB | yes |
-| s11_hg, s11_lg: input reflection into the mixer load | at most -9 dB | -7.54 dB and -7.42 dB at ss_hot | no |
-| nf_hg: HG noise figure, trimmed, worst over the band, and in the samples | at most 4.0 dB | 3.47 dB at ss_hot (3.00 dB at tt), samples 2.96 to 3.05 dB | yes |
-| iip3_lg: LG IIP3 at codes 0, 4, 7 | at least -8 dBm | 4.78 dBm at ss_cold | yes |
-| k_hg, k_lg | above 1 | 2.70, 9.21 | yes |
-| power_hg (tt) | at most 30 mW | 28.76 mW at code 7 | yes |
-| model_hg, model_lg: model against transistors at 1.5 GHz | at most 0.5 dB | 0.08 dB, 0.05 dB | yes |
-| main_tt, main: tone gain after the supply ramp | at least 14 dB | 14.68 dB at ss_hot | yes |
-| fb_stability, servo_stability | at least 45 deg | 51.1 deg, 66.9 deg | yes |
+| gain_hg: HG gain, pins to mixer load, least over 0.8 to 2.5 GHz and every code | at least 14 dB | 11.89 dB at ss_hot (12.91 dB at tt, 13.34 dB at ss_cold, 13.85 dB at ff_cold) | no, out of reach at ss_hot |
+| gain_step, and in 10 mismatch samples | 8.5 to 11.5 dB | 9.10 to 10.60 dB, samples 9.09 to 10.40 dB | yes |
+| s11_hg, s11_lg: input reflection into the mixer load | at most -9 dB | -9.65 dB at ss_hot, -9.77 dB at ff_cold | yes |
+| nf_hg: HG noise figure, trimmed, worst over the band, and in the samples | at most 4.0 dB | 3.79 dB at ss_hot (3.31 dB at tt), samples 3.26 to 3.32 dB | yes |
+| iip3_lg: LG IIP3 at codes 0, 4, 7 | at least -8 dBm | 7.40 dBm at ss_cold | yes |
+| k_hg, k_lg | above 1 | 3.13, 5.34 | yes |
+| power_hg (tt) | at most 30 mW | 29.07 mW at code 7 | yes |
+| model_hg, model_lg: model against transistors at 1.5 GHz | at most 0.5 dB | 0.06 dB, 0.09 dB | yes |
+| main_tt, main: tone gain after the supply ramp | at least 14 dB | 14.92 dB at ss_hot | yes |
+| fb_stability, servo_stability | at least 45 deg | 61.7 deg, 51.0 deg | yes |
 | headroom (own row) | at least 50 mV | 52.3 mV at ss_hot | yes |
-| trim_centre, trim_centre_mismatch | code 1 to 6 | 7 at every corner and sample | no |
+| netlist agreement rows (own rows), tt and ss_hot | at most 0.05 dB | 0.013 dB (HG S11 at ss_hot) | yes |
+| trim_centre, trim_centre_mismatch | code 1 to 6 | 7 at every corner and sample | no, out of reach |
 | trim_loss rows (own rows), both modes, corners and samples | at most 0.1 dB | 0 | yes |
-
-The split of M4 into M4A and M4B came after that run, and its figures at tt and ss_hot are in doc/layout.rst.
 
 The rows that are missed stand in `signoff/pending` with their attempts in doc/failures.rst. The drawn pair
 and half pass DRC and LVS in `signoff/lna_pair.toml`, and the three planted faults are caught. The crossings
-outside CI are recorded in doc/crossings.rst, and the model's sweeps in doc/sweeps.rst. The whole of `.ci/run`
-took 11 minutes on this machine.
+outside CI are recorded in doc/crossings.rst (on the pair before the split of M4), and the model's sweeps in
+doc/sweeps.rst. The whole of `.ci/run` took 12 minutes on this machine.
 
 ## Use
 
