@@ -25,7 +25,7 @@ cb4 p4 outn 1u
 cpp inp 0 150f
 cpn inn 0 150f
 xdut vdd 0 inp inn outp outn ibias hg t2 t1 t0 lna
-* the inputs are biased through 40 kohm (and in sp blocked by 1 uF), so where the operating point fails to
+* the inputs are biased through 40 kohm behind 1 uF port blocks, so where the operating point fails to
 * converge, ngspice's transient fallback leaves them near 0 V. A guess at their level keeps it out of that.
 .nodeset v(inp)=0.6 v(inn)=0.6
 .control
