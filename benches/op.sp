@@ -20,7 +20,7 @@ cload outp outn 100f
 * devices of one half: every one that carries signal or bias current, then the switches
 * each kit mos is a subcircuit whose device is named after its model
 * the names are those that layout/merge_fingers.py gives the extracted devices, the schematic's path joined by _
-set path = ( xin_xm1.nsg13_lv_nmos xin_xm2a.nsg13_lv_nmos xin_xm2b.nsg13_lv_nmos xin_xm2d.nsg13_lv_nmos xin_xmb.nsg13_lv_pmos xfb_xm3.nsg13_lv_nmos xfb_xms1.nsg13_lv_nmos xfb_xms2.nsg13_lv_nmos xff_xm4a.nsg13_lv_nmos xff_xm4b.nsg13_lv_nmos xff_xm4ca.nsg13_lv_nmos xff_xm4cb.nsg13_lv_nmos xff_xja.nsg13_lv_pmos xff_xjb.nsg13_lv_pmos xadd_xm5.nsg13_lv_nmos xadd_xms5.nsg13_lv_nmos xff_xpt.nsg13_lv_pmos xff_xp1.nsg13_lv_pmos xff_xp2.nsg13_lv_pmos xff_xn1.nsg13_lv_nmos xff_xn2.nsg13_lv_nmos xtrim_xmr.nsg13_lv_nmos xtrim_xnp.nsg13_lv_nmos xtrim_xmp.nsg13_lv_pmos xtrim_xpb1.nsg13_lv_pmos xtrim_xn1r.nsg13_lv_nmos xtrim_xnpc.nsg13_lv_nmos xtrim_xmpc.nsg13_lv_pmos xtrim_xpb2.nsg13_lv_pmos xtrim_xnb2.nsg13_lv_nmos xtrim_xpb3.nsg13_lv_pmos xtrim_xnb3.nsg13_lv_nmos xtrim_xpt.nsg13_lv_pmos xtrim_xpt0.nsg13_lv_pmos xtrim_xpt1.nsg13_lv_pmos xtrim_xpt2.nsg13_lv_pmos xtrim_xn4r.nsg13_lv_nmos xtrim_xng3.nsg13_lv_nmos xtrim_xnbl.nsg13_lv_nmos xtrim_xpbl.nsg13_lv_pmos )
+set path = ( xin_xm1.nsg13_lv_nmos xin_xm2a.nsg13_lv_nmos xin_xm2b.nsg13_lv_nmos xin_xm2d.nsg13_lv_nmos xin_xmb.nsg13_lv_pmos xfb_xm3.nsg13_lv_nmos xfb_xms1.nsg13_lv_nmos xfb_xms2.nsg13_lv_nmos xff_xm4a.nsg13_lv_nmos xff_xm4b.nsg13_lv_nmos xff_xm4ca.nsg13_lv_nmos xff_xm4cb.nsg13_lv_nmos xff_xja.nsg13_lv_pmos xff_xjb.nsg13_lv_pmos xadd_xm5.nsg13_lv_nmos xadd_xms5.nsg13_lv_nmos xff_xsk.nsg13_lv_nmos xff_xpt.nsg13_lv_pmos xff_xp1.nsg13_lv_pmos xff_xp2.nsg13_lv_pmos xff_xn1.nsg13_lv_nmos xff_xn2.nsg13_lv_nmos xtrim_xmr.nsg13_lv_nmos xtrim_xnp.nsg13_lv_nmos xtrim_xmp.nsg13_lv_pmos xtrim_xpb1.nsg13_lv_pmos xtrim_xn1r.nsg13_lv_nmos xtrim_xnpc.nsg13_lv_nmos xtrim_xmpc.nsg13_lv_pmos xtrim_xpb2.nsg13_lv_pmos xtrim_xnb2.nsg13_lv_nmos xtrim_xpb3.nsg13_lv_pmos xtrim_xnb3.nsg13_lv_nmos xtrim_xpt.nsg13_lv_pmos xtrim_xpt0.nsg13_lv_pmos xtrim_xpt1.nsg13_lv_pmos xtrim_xpt2.nsg13_lv_pmos xtrim_xn4r.nsg13_lv_nmos xtrim_xng3.nsg13_lv_nmos xtrim_xpns.nsg13_lv_pmos xtrim_xns.nsg13_lv_nmos xtrim_xnbl.nsg13_lv_nmos xtrim_xpbl.nsg13_lv_pmos )
 set other = ( xff_xsjn.nsg13_lv_nmos xff_xsjp.nsg13_lv_pmos xff_xsjc.nsg13_lv_pmos xff_xssh.nsg13_lv_nmos xfb_xss2.nsg13_lv_nmos xfb_xsf.nsg13_lv_nmos xtrim_xt0.nsg13_lv_nmos xtrim_xu0.nsg13_lv_pmos xtrim_xt1.nsg13_lv_nmos xtrim_xu1.nsg13_lv_pmos xtrim_xt2.nsg13_lv_nmos xtrim_xu2.nsg13_lv_pmos xtrim_xshn.nsg13_lv_nmos xtrim_xshp.nsg13_lv_pmos xtrim_xshc.nsg13_lv_nmos xtrim_xsln.nsg13_lv_nmos xtrim_xslp.nsg13_lv_pmos xtrim_xslc.nsg13_lv_nmos xtrim_xs4hn.nsg13_lv_nmos xtrim_xs4hp.nsg13_lv_pmos xtrim_xs4hc.nsg13_lv_nmos xtrim_xs4bn.nsg13_lv_nmos xtrim_xs4bp.nsg13_lv_pmos xtrim_xs4bc.nsg13_lv_nmos xtrim_xip.nsg13_lv_pmos xtrim_xin.nsg13_lv_nmos )
 set watch = ( outp outn inp xdut.xp.x xdut.xp.xff.g4a xdut.xp.xff.g4b xdut.xp.xff.so xdut.xp.vinj xdut.xp.xfb.g3 xdut.xp.xadd.g5 xdut.xp.xadd.s5 )
 
@@ -52,7 +52,8 @@ let drift_mv = drift*1e3
 echo "drift_mv = $&drift_mv"
 
 * headroom of each device in each state
-* a device under 10 uA is off and is not counted; switches run in triode by design
+* a device under 10 uA is not counted (a switch that is off, or the servo's 0.1 uA level-shift sink);
+* switches run in triode by design
 * psp gives vds and vdsat of a pmos as source-drain values, so no sign change is needed
 let npath = 0
 foreach d $path

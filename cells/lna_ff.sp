@@ -1,4 +1,4 @@
-.subckt lna_ff vdd vss in out sense hg hgb vcas4 vcas4h vg4 vg4b vo vinj vbp
+.subckt lna_ff vdd vss in out sense hg hgb vcas4 vcas4h vg4 vg4b vo vinj vbp nb
 
 * feed-forward coupling, top plates on the input, split as M4's units
 XCGA1 in g4a cap_cmim w=27.3u l=27.3u
@@ -56,14 +56,19 @@ XCI3 vinj vdd cap_cmim w=30u l=30u
 * ngspice's pseudo-transient operating point stops before that at code 7 in ss cold with bcs passives
 XCLD vinj vinj so vss sg13_lv_nmos w=2u l=1u
 XCLU so so vinj vss sg13_lv_nmos w=2u l=1u
+* level shift: about 0.1 uA through the filter holds so near 0.1 V above vinj, so the servo's output
+* device stays in saturation at ss hot, where the injector gates need the lowest level
+XSK vinj nb vss vss sg13_lv_nmos w=0.4u l=100u
 
 * injector, 29 units like the cascode, each part with its own degeneration
 * the servo sets its current to I4; in lg JB is turned off and JA carries M4A's share, and each
 * degeneration scales with its fingers, so vinj is the same in both modes and the servo keeps its range
+* 5.75 um drops about 0.2 V, the most that leaves JA and JB 50 mV of headroom at ff hot 1.14 V, because the
+* injector's noise falls with its degeneration
 XJA out vinj eja vdd sg13_lv_pmos w=94.5u l=0.13u ng=18
-XRJA vdd eja vss rppd w=17.4u l=4u
+XRJA vdd eja vss rppd w=17.4u l=5.75u
 XJB out vinjb ejb vdd sg13_lv_pmos w=210u l=0.13u ng=40
-XRJB vdd ejb vss rppd w=38.6u l=4u
+XRJB vdd ejb vss rppd w=38.6u l=5.75u
 XSJN vinj hg vinjb vss sg13_lv_nmos w=8u l=0.13u ng=2
 XSJP vinj hgb vinjb vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XSJC vinjb hg vdd vdd sg13_lv_pmos w=2u l=0.13u

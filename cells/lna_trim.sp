@@ -1,4 +1,4 @@
-.subckt lna_trim vdd vss ibias t2 t1 t0 hg hgb vbin vcas vcash vcasl vcas4 vcas4h vg4 vg4b vo vbl nb v3 vbp
+.subckt lna_trim vdd vss ibias t2 t1 t0 hg hgb vbin vcas vcash vcasl vcas4 vcas4h vg4 vg4b vo vbl nb v3 vbp ns
 
 * reference diode and filtered nmos line
 * the line filters use rppd, because with rhigh the dc solver found a false operating point with nb near 10 V
@@ -58,14 +58,21 @@ XCK1 g1 vdd cap_cmim w=10u l=10u
 XCK2 g2 vdd cap_cmim w=10u l=10u
 
 * output level at half scale
-* a quarter of the supply, so out sits at half of vdd and keeps the injector's headroom with the supply
+* 0.245 of the supply, so out sits 1 % under half of vdd and keeps the injector's headroom with the supply
 XRO1 vdd vo vss rhigh w=0.5u l=60u
-XRO2 vo vss vss rhigh w=0.5u l=20u
+XRO2 vo vss vss rhigh w=0.5u l=19.5u
 XCVO vo vss cap_cmim w=20u l=20u
 
 * follower gate level
 XNG3 v3 nb vss vss sg13_lv_nmos w=4u l=0.5u
 XRG3 vdd v3 vss rppd w=1u l=4.4u
+
+* adder sink line: a reference unit over 0.1 V of rppd, fed from the pmos line and filtered like nb
+XPNS nsd vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=15
+XNS nsd nsd ens vss sg13_lv_nmos w=4u l=0.5u
+XRNS ens vss vss rppd w=1u l=7.33u
+XRNF nsd ns vss rppd w=0.5u l=58u
+XCNS ns vss cap_cmim w=26u l=26u
 
 * bleed gate line, the bleed at 1:24
 XNBL vbl nb vss vss sg13_lv_nmos w=4u l=0.5u

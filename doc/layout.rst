@@ -13,7 +13,7 @@ written to build/layout and is never committed.
 
 The picture is made by `make layout-png`.
 
-The pair measures 786 x 605 um (0.475 mm2), the half 391 x 580 um. Every capacitor over 30 x 30 um is a set
+The pair measures 796 x 616 um (0.490 mm2), the half 396 x 591 um. Every capacitor over 30 x 30 um is a set
 of equal instances of at most 30 x 30 um, drawn as the schematic writes it, with its top plate on in, x or
 out. The cascode arrays of M2, M4CA and M4CB, the injector and the trim PMOS are each drawn from one unit finger with shorted dummies
 at the ends of the arrays, and each replica sits beside the device that it mirrors. Nothing is
@@ -165,19 +165,19 @@ that the schematic estimated before the rows moved onto the extracted pair.
      - 70 fF
    * - M3 source (s3)
      - 15 fF
-     - 69 fF
-     - 28 fF
+     - 70 fF
+     - 27 fF
    * - out
      - 30 fF
-     - 167 fF
+     - 168 fF
      - 38 fF
    * - M5 source (s5)
      - 15 fF
-     - 126 fF
-     - 91 fF
+     - 127 fF
+     - 87 fF
    * - M4 drains (d4a, d4b)
      - 10 fF, as one net
-     - 75 and 116 fF
+     - 76 and 117 fF
      - 42 and 60 fF
 
 Most of what is left belongs to the devices. A single 30 x 30 um MIM unit extracted alone gives 4.2 fF from

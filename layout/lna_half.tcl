@@ -67,10 +67,11 @@ array set size {
     CI3    {w 30 l 30}
     CLD    {w 2 l 1 ng 1}
     CLU    {w 2 l 1 ng 1}
+    SK     {w 0.4 l 100 ng 1}
     JA     {w 94.5 l 0.13 ng 18}
-    RJA    {w 17.4 l 4}
+    RJA    {w 17.4 l 5.75}
     JB     {w 210 l 0.13 ng 40}
-    RJB    {w 38.6 l 4}
+    RJB    {w 38.6 l 5.75}
     SJN    {w 8 l 0.13 ng 2}
     SJP    {w 8 l 0.13 ng 2}
     SJC    {w 2 l 0.13 ng 1}
@@ -81,6 +82,7 @@ array set size {
     RG5    {w 0.5 l 84.5}
     M5     {w 40 l 0.13 ng 8}
     MS5    {w 48 l 0.5 ng 12}
+    RE5    {w 10 l 6.07}
     CC1    {w 30 l 30}
     CC2    {w 30 l 30}
     CC3    {w 30 l 30}
@@ -122,10 +124,15 @@ array set size {
     CK1    {w 10 l 10}
     CK2    {w 10 l 10}
     RO1    {w 0.5 l 60}
-    RO2    {w 0.5 l 20}
+    RO2    {w 0.5 l 19.5}
     CVO    {w 20 l 20}
     NG3    {w 4 l 0.5 ng 1}
     RG3T   {w 1 l 4.4}
+    PNS    {w 30 l 0.5 ng 15}
+    NS     {w 4 l 0.5 ng 1}
+    RNS    {w 1 l 7.33}
+    RNF    {w 0.5 l 58}
+    CNS    {w 26 l 26}
     NBL    {w 4 l 0.5 ng 1}
     PBL    {w 2 l 0.3 ng 1}
     SHN    {w 1 l 0.13 ng 1}
@@ -224,6 +231,7 @@ array set device {
     CI3    {cmim vinj vdd}
     CLD    {nmos vinj vinj so}
     CLU    {nmos so so vinj}
+    SK     {nmos vinj nb vss}
     JA     {pmos out vinj eja}
     RJA    {rppd vdd eja}
     JB     {pmos out vinjb ejb}
@@ -237,7 +245,8 @@ array set device {
     CA     {cmim x g5}
     RG5    {rhigh v3 g5}
     M5     {nmos vdd g5 s5}
-    MS5    {nmos s5 nb vss}
+    MS5    {nmos s5 ns es5}
+    RE5    {rppd es5 vss}
     CC1    {cmim out s5}
     CC2    {cmim out s5}
     CC3    {cmim out s5}
@@ -283,6 +292,11 @@ array set device {
     CVO    {cmim vo vss}
     NG3    {nmos v3 nb vss}
     RG3T   {rppd vdd v3}
+    PNS    {pmos nsd vbp vdd}
+    NS     {nmos nsd nsd ens}
+    RNS    {rppd ens vss}
+    RNF    {rppd nsd ns}
+    CNS    {cmim ns vss}
     NBL    {nmos vbl nb vss}
     PBL    {pmos vbl vbl vdd}
     SHN    {nmos vcas hg vcash}
@@ -344,7 +358,7 @@ array set down {
     MS1    {s3}
     MS2    {s3}
     SF     {s3 f1}
-    MS5    {s5}
+    MS5    {s5 es5}
 }
 
 # shared nets whose track goes to the top of the channel, next to the row above, or to its bottom, next
@@ -397,12 +411,12 @@ set rows {
     {N4R M4B M4A SSH}
     {PBL MB}
     {NB2 DNA M2B M2A M2D DNB N1R M1}
-    {RDI RG3B M3 C3 RL1 RL2 RL3 RL4 CA RG5 M5 RF1 CL RF2}
-    {NBL NG3 NPC NP MR MS1 MS2 SS2 MS5 SF}
-    {T0 T1 T2 SHN SHC SLN SLC S4HN S4HC S4BN S4BC SJN IN}
-    {MP MPC PB1 PB2 PB3 DPA PTT PT0 PT1 PT2 DPB U0 U1 U2 SHP SLP S4HP S4BP IP}
-    {RI1 RI2 RI3 RNB RPB RPC RB2 RB3 RO1 RO2 RG3T}
-    {CI1 CI2 CI3 CFF CJB1 CJB2 CD1I CVO CBL CV CVH CVL CV4 CV4H CNB CPB CPC CK0 CK1 CK2}
+    {RE5 RDI RG3B M3 C3 RL1 RL2 RL3 RL4 CA RG5 M5 RF1 CL RF2}
+    {NBL NG3 NPC NP NS MR MS1 MS2 SS2 MS5 SF}
+    {T0 T1 T2 SHN SHC SLN SLC S4HN S4HC S4BN S4BC SJN SK IN}
+    {MP PNS MPC PB1 PB2 PB3 DPA PTT PT0 PT1 PT2 DPB U0 U1 U2 SHP SLP S4HP S4BP IP}
+    {RI1 RI2 RI3 RNB RPB RPC RNF RNS RB2 RB3 RO1 RO2 RG3T}
+    {CI1 CI2 CI3 CFF CJB1 CJB2 CD1I CVO CBL CV CVH CVL CV4 CV4H CNB CPB CPC CNS CK0 CK1 CK2}
     {CC1 CC2 CC3 CC4 CC5 CC6}
     {CLD CLU N2 N1 NB3 DNC M4CB M4CA DND}
     {SJC SJP PTF P1 P2 JB JA}
