@@ -35,6 +35,16 @@ document, at mid-code where a bench runs one code and as the worst over its code
      - 1.26 V
      - -30 C
      - wcs
+   * - ff_hot_low_bcs
+     - ff
+     - 1.14 V
+     - 90 C
+     - bcs
+   * - ff_hot_high_bcs
+     - ff
+     - 1.26 V
+     - 90 C
+     - bcs
 
 Results
 -------
@@ -48,80 +58,98 @@ Results
      - ff_hot_low
      - ss_hot_bcs
      - ff_cold_wcs
+     - ff_hot_low_bcs
+     - ff_hot_high_bcs
    * - gain_hg
      - at least 14 dB
-     - 12.4 dB (12.8 dB at mid-code)
-     - 11.9 dB
-     - 11.1 dB
-     - 14.0 dB
+     - 12.91 dB
+     - 12.37 dB
+     - 11.49 dB
+     - 14.69 dB
+     - 12.11 dB
+     - 12.61 dB
    * - gain_step, over every pair of codes
      - 8.5 to 11.5 dB
-     - 9.8 to 11.2 dB
-     - 9.1 to 10.4 dB
-     - 9.7 to 11.1 dB
-     - 9.4 to 10.9 dB
+     - 9.33 to 10.56 dB
+     - 9.10 to 9.91 dB
+     - 9.14 to 10.29 dB
+     - 9.52 to 10.51 dB
+     - 9.05 to 9.91 dB
+     - 9.15 to 10.09 dB
    * - s11_hg
      - at most -9 dB
-     - -10.3 dB
-     - -8.6 dB
-     - -8.3 dB
-     - -11.6 dB
+     - -11.67 dB
+     - -10.18 dB
+     - -9.38 dB
+     - -12.78 dB
+     - -9.92 dB
+     - -10.57 dB
    * - s11_lg
      - at most -9 dB
-     - -7.9 dB
-     - -7.7 dB
-     - -7.0 dB
-     - -9.8 dB
+     - -9.80 dB
+     - -10.08 dB
+     - -9.30 dB
+     - -9.98 dB
+     - -9.52 dB
+     - -9.65 dB
    * - k_hg, k_lg
      - above 1
-     - 3.0, 11.8
-     - 3.0, 12.5
-     - 3.3, 14.6
-     - 2.6, 9.7
+     - 3.26, 5.00
+     - 3.24, 8.51
+     - 3.35, 6.62
+     - 3.03, 6.58
+     - 3.33, 6.95
+     - 3.30, 6.21
    * - nf_hg, best code
      - at most 4.0 dB
-     - 2.71 dB
-     - 3.53 dB
-     - 3.79 dB
-     - 2.34 dB
+     - 2.85 dB
+     - 3.71 dB
+     - 3.96 dB
+     - 2.46 dB
+     - 3.88 dB
+     - 3.81 dB
    * - headroom, codes 4 and 7, both modes
      - at least 50 mV
-     - 72 mV
-     - 47 mV (M4, code 7)
-     - 65 mV
-     - 77 mV (drift 0.025 mV)
+     - 69 mV
+     - 45 mV (M4A, code 7)
+     - 61 mV
+     - 75 mV
+     - 34 mV (M4A, code 7)
+     - 42 mV (M4A, code 7)
    * - fb_stability
      - at least 45 deg
-     - 60 deg
-     - 63 deg
      - 67 deg
-     - 50 deg
+     - 70 deg
+     - 73 deg
+     - 60 deg
+     - 74 deg
+     - not judged
    * - servo_stability
      - at least 45 deg
-     - 67 deg
-     - 68 deg
-     - 65 deg
-     - 73 deg
+     - 49 deg
+     - 53 deg
+     - 46 deg
+     - 59 deg
+     - 48 deg
+     - not judged
+
+The best code is 7 at every crossing.
 
 Misses
 ------
 
-Both loops keep their margins and NF stays below 4 dB at every crossing. The misses are listed in
-`signoff/pending` under `crossings`; gain_hg, s11_hg and s11_lg are listed as rows of their own.
+The crossings meet the noise, match, stability and step rows. Row gain_hg misses at all but ff_cold_wcs and
+is listed as a row of its own. The other misses stand in `signoff/pending` under `crossings`.
 
-- At ss_cold_bcs the ac bench's operating point at code 7 in HG had the servo at its lower rail (out at
-  0.16 V, gain at 1.5 GHz 10.1 dB instead of 15.2 dB). It was the end state of ngspice's pseudo-transient
-  fallback, not a DC solution. The start-up clamps across the servo filter mend it (doc/failures.rst,
-  "Servo operating point at the crossings"). With the clamps alone the sp bench still landed on the same
-  fallback in LG at codes 4 and 7 (S11 -4.5 dB); with the wider cascode M2 as well, every code of both
-  benches converges to the normal point.
-- At ff_cold_wcs the op bench's drift of 0.100 mV at its 0.1 mV limit came from the servo output after the
-  switch from LG to HG. With the clamps and M4's gate resistor halved it is 0.025 mV.
-- At ff_hot_low M1 kept 36 mV because d1 could not rise with M1's V_DSsat. The wider cascode M2 gives M1
-  62 mV there (doc/failures.rst, "Input device headroom at fast, hot and low supply"). The least device is now
-  M4 at code 7, with 47 mV in LG and 48 mV in HG. Its cascode's gate line is held the same way, by the feed
-  PB3, which has 52 mV at ss_hot, and widening M4's cascode would add capacitance on out, which already sets
-  the band-edge gain. Five attempts on scratch edits of the extracted pair are recorded in doc/failures.rst,
-  "Feed-forward device headroom at fast, hot and low supply". This is open.
-- S11 misses in LG at all but ff_cold_wcs, and in HG at ff_hot_low and ss_hot_bcs, as on the corners of CI
-  (doc/failures.rst, "Input match on the extracted pair").
+- M4A keeps less than 50 mV of V_DS - V_DSsat at code 7 at the three fast, hot corners at 1.14 V or bcs
+  passives. Its drain is vcas4 less the V_GS of its cascode, and the feed PB3 of the cascode gate line has
+  52 mV at ss_hot, so vcas4 cannot rise. Five attempts are recorded in doc/failures.rst, "Feed-forward device
+  headroom at fast, hot and low supply". This is open.
+- At ff_hot_high_bcs the loop bench does not judge either loop. The servo's inputs sit 10.1 to 12.2 mV apart
+  in HG at codes 0 and 4 and in LG at code 0, over the bench's 10 mV, because the servo amplifier's output
+  PMOS is near triode at the low codes there. Its margins, had the operating point been trusted, are 72 deg
+  for the feedback loop and 48.5 deg for the servo. The pair before the level shift of the servo output
+  (doc/failures.rst, "Noise figure at fast and hot corners with bcs passives") sat 12.6 mV apart there.
+- At ss_cold_bcs an earlier pair landed on ngspice's pseudo-transient fallback with the servo at its lower
+  rail. The start-up clamps across the servo filter mend it (doc/failures.rst, "Servo operating point at the
+  crossings"), and every code of every bench now converges to the normal point.

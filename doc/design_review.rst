@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers given only the requirements and the plan, and a second
 set of cases was worked through the plan later. The first built circuit was then reviewed against its corners
 (R10 to R17), its revision got a fresh review of its plan (V1 to V5), and the circuit as revised got another
-(W findings). The drawn pair got a review of its own (X1 to X5), and the split of the feed-forward
+(W findings). The drawn pair got a review of its own (X1 to X5, and X6 from the crossings), and the split of the feed-forward
 device a fresh review of its plan (Y1 to Y7), each with the run that covers it. Each finding names the bench, row or test that covers it and its result on the schematic in the
 full run of `signoff run signoff/lna.toml` at dde3c67, at tt unless a corner is named; a figure said to be
 on the extracted pair comes from the run whose table the README gives. No limit
@@ -340,6 +340,11 @@ single benches were run on the merged extracted netlist and on Magic's own per-f
      - None within the specification's power row; the row is out of reach and stays printed with its best
        figure (doc/failures.rst, "Band-edge bound at ss_hot").
      - row gain_hg: 11.89 dB at ss_hot, missed and listed as out of reach
+   * - X6
+     - HG, ff, 90 C, bcs passives: trimmed NF 4.06 dB at 1.14 V, 4.11 dB at ss_hot_bcs.
+     - minor
+     - Injector degeneration 44 % longer, servo output level-shifted, adder sink degenerated.
+     - make crossings: 3.88 and 3.96 dB
 
 Review of the two-stack feed-forward
 ------------------------------------

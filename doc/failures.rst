@@ -1070,3 +1070,86 @@ deg at ff_cold (51.1 and 59.0 deg) and a servo margin of 74.7 deg at ss_cold and
 and 66.9 deg).
 It was not drawn, and the tran bench was not run on it, so it is not adopted. Its cost must be judged on the
 drawn pair, and it deepens the miss of row gain_hg. This is open.
+
+Noise figure at fast and hot corners with bcs passives
+------------------------------------------------------
+
+The crossings at ff, 90 C with bcs passives were first run on the pair with the split feed-forward device,
+and its trimmed HG noise figure missed 4.0 dB there: 4.06 dB at 1.14 V (ff_hot_low_bcs), 4.05 dB at 1.26 V
+(ff_hot_high_bcs) and 4.11 dB at ss_hot_bcs, always at code 7. Low rppd lowers the gain from the source to
+the load (8.88 dB at bcs against 9.64 dB at wcs, ff_hot_low_bcs, 0.8 GHz), while the output noise stays the
+same. Each device's part of the noise factor's excess over 1 at ff_hot_low_bcs, code 7, from the noise
+bench's contributions on the extracted pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices, both halves
+     - 0.8 GHz
+     - 2.5 GHz
+   * - M4A and M4B
+     - 39 %
+     - 32 %
+   * - injector JA, JB, RJA, RJB and the pass switch of JB's gate
+     - 29 %
+     - 25 %
+   * - feedback follower M3 and its sink, RF1
+     - 16 %
+     - 16 %
+   * - adder follower M5 and its sink
+     - 8 %
+     - 7 %
+   * - M1
+     - 3 %
+     - 8 %
+
+The injector is a current source of I4 with about 0.14 V across its degeneration, so its noise is near
+4kT I4 / 0.14 V. More degeneration needs more gate drive, and at ss_hot, code 7, the servo's output device N2
+kept only 69 mV of V_DS - V_DSsat, with vinj at 0.24 V. Every mV of extra drop costs about 1.27 mV of gate
+drive there, because JB's source moves away from its well. The attempts below were edits of the extracted
+netlist in scratch copies of the noise, op, ac and sp benches, with the NF worst over the band at code 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - NF at ff_hot_low_bcs, ss_hot_bcs, ff_hot_high_bcs
+     - result
+   * - 1
+     - RJA and RJB 1.5 times longer
+     - 3.91, 3.97, 3.88 dB
+     - N2 at -19 mV at ss_hot (9 mV with N1 and N2 at four times their W/L), dropped
+   * - 2
+     - a degenerated PMOS bleed of about a third of I4 into d4a and d4b, with its own diode line, and RJA and
+       RJB twice as long
+     - 3.91, 3.98, 3.86 dB
+     - the bleed line's sink leaves saturation at ss_cold with 0.2 V or more of degeneration, and the
+       bleed's capacitance on d4 raises NF at 2.5 GHz, dropped
+   * - 3
+     - M4A and M4B 1.2 times wider at the same current
+     - 4.01, 4.06, 3.97 dB
+     - S11 in HG -8.96 dB at ss_hot, dropped
+   * - 4
+     - injector 1.25 times wider with RJA and RJB 1.5 times longer, or its wells on its sources
+     - 3.92, 3.98, 3.89 dB
+     - 0.15 dB less HG gain at ss_hot, or 23 mV of gate drive, too little, dropped
+   * - 5
+     - RJA and RJB 1.44 times longer, a level shift of the servo's output, the adder sink degenerated,
+       out 1 % lower
+     - 3.88, 3.96, 3.81 dB
+     - adopted and drawn
+
+In attempt 5 an NMOS of 0.4 by 100 um on nb draws about 0.1 uA from vinj through the servo's 1.2 Mohm
+filter, so so sits 70 to 100 mV above vinj and N2 keeps its margin at ss_hot. With 0.4 by 50 um the shift
+reached 0.2 V at ff_cold_wcs, the servo's output PMOS neared triode, and its inputs sat 12.6 mV apart, which
+the loop bench does not trust. The adder sink MS5 takes its gate from a new line, a reference unit over
+0.1 V of rppd fed from the PMOS line, with 0.1 V of rppd in its own source. The same on M3's sink MS1 took
+0.04 dB more off NF but left MS1 11 mV of margin in LG at ss_hot, where M3 carries both sinks. RO2 at
+19.5 um puts out 1 % under half of vdd, which gives JA and JB 6 mV more at ff hot at the cost of M4CA's
+margin at ss_hot. RJA and RJB stop at 5.75 um, where JA keeps 53 mV in LG at ff_hot_low (code 7) against
+M4A's 45 mV there. At 6 um JA fell to 29 mV.
+
+On the drawn pair, from `make crossings`, the trimmed HG noise figure is 3.88 dB at ff_hot_low_bcs, 3.81 dB
+at ff_hot_high_bcs and 3.96 dB at ss_hot_bcs, and 3.14 dB at tt. The least HG gain at ss_hot rose from 11.89 to
+11.95 dB, and the least headroom at the crossings is still M4A's 34 mV at ff_hot_low_bcs, code 7.

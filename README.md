@@ -33,9 +33,9 @@ at the output, where M1's noise cancels when gm4 / gm5 = (2 + b A) / b.
 |---|---|---|
 | lna_in | cells/lna_in.sp | M1, cascode M2 as 6 kept and 23 steered units with their LG dump load, rppd load R_L, PMOS bleed into the cascode's source |
 | lna_fb | cells/lna_fb.sp | C_3 and follower M3 with its sinks (a second one in LG), R_F with its LG short and a lead capacitor across its upper part, C_F, rhigh bias of the input |
-| lna_ff | cells/lna_ff.sp | C_G in two parts, M4 as the stacks M4A and M4B switched at their gates with cascodes M4CA and M4CB, the LG shunt on the input, the output level servo, the injector units with their LG switch |
-| lna_add | cells/lna_add.sp | C_A, follower M5 with its own sink, C_c from its source to out |
-| lna_trim | cells/lna_trim.sp | reference diode, PMOS lines, diode replicas of M1 and M4 with the 3-bit trim in M4's, cascode and bleed gate lines, the mode lines (M4B's gate line among them), the output level divider, the `hg` inverter |
+| lna_ff | cells/lna_ff.sp | C_G in two parts, M4 as the stacks M4A and M4B switched at their gates with cascodes M4CA and M4CB, the LG shunt on the input, the output level servo with a level shift between its output and the injector gates, the injector units with their degeneration and LG switch |
+| lna_add | cells/lna_add.sp | C_A, follower M5 with its own degenerated sink, C_c from its source to out |
+| lna_trim | cells/lna_trim.sp | reference diode, PMOS lines, diode replicas of M1 and M4 with the 3-bit trim in M4's, cascode and bleed gate lines, the mode lines (M4B's gate line among them), the output level divider, the degenerated gate line of the adder sink, the `hg` inverter |
 | lna_half, lna | cells/lna_half.sp, cells/lna.sp | one half from the five blocks, and the pair, which joins each half's feedback return `fb` to its input and its servo input `sense` to its output |
 
 In LG the 23 steered units of the input cascode pass their current to a dump load, so the x path carries
@@ -87,7 +87,7 @@ ff_cold are below.
 
 The rows that are missed stand in `signoff/pending` with their attempts in doc/failures.rst. The drawn pair
 and half pass DRC and LVS in `signoff/lna_pair.toml`, and the three planted faults are caught. The crossings
-outside CI are recorded in doc/crossings.rst (on the pair before the split of M4), and the model's sweeps in
+outside CI are recorded in doc/crossings.rst, and the model's sweeps in
 doc/sweeps.rst. The whole of `.ci/run` took 12 minutes on this machine.
 
 ## Use
@@ -143,6 +143,8 @@ locked corners leave out, from `crossings/lna_crossings.toml`, and prints each b
 | ff_hot_low | ff | 1.14 V | 90 C | typical |
 | ss_hot_bcs | ss | 1.14 V | 90 C | bcs |
 | ff_cold_wcs | ff | 1.26 V | -30 C | wcs |
+| ff_hot_low_bcs | ff | 1.14 V | 90 C | bcs |
+| ff_hot_high_bcs | ff | 1.26 V | 90 C | bcs |
 
 The measurement code in `lna_measure/` (S-parameter conversion with the mixer termination, Rollett K, noise
 figure, two-tone IIP3) uses numpy, scipy and scikit-rf, and the plots use matplotlib. All of them are served
