@@ -52,7 +52,7 @@ let drift_mv = drift*1e3
 echo "drift_mv = $&drift_mv"
 
 * headroom of each device in each state
-* a device under 10 uA is not counted (a switch that is off, or the servo's 0.1 uA level-shift sink);
+* a device under 10 uA is not counted (a switch that is off, or the servo's level-shift sink of under 0.1 uA);
 * switches run in triode by design
 * psp gives vds and vdsat of a pmos as source-drain values, so no sign change is needed
 let npath = 0

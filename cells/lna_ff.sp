@@ -56,7 +56,7 @@ XCI3 vinj vdd cap_cmim w=30u l=30u
 * ngspice's pseudo-transient operating point stops before that at code 7 in ss cold with bcs passives
 XCLD vinj vinj so vss sg13_lv_nmos w=2u l=1u
 XCLU so so vinj vss sg13_lv_nmos w=2u l=1u
-* level shift: about 0.1 uA through the filter holds so near 0.1 V above vinj, so the servo's output
+* level shift: 45 to 70 nA through the filter holds so 60 to 130 mV above vinj, so the servo's output
 * device stays in saturation at ss hot, where the injector gates need the lowest level
 XSK vinj nb vss vss sg13_lv_nmos w=0.4u l=100u
 

@@ -1140,16 +1140,17 @@ netlist in scratch copies of the noise, op, ac and sp benches, with the NF worst
      - 3.88, 3.96, 3.81 dB
      - adopted and drawn
 
-In attempt 5 an NMOS of 0.4 by 100 um on nb draws about 0.1 uA from vinj through the servo's 1.2 Mohm
-filter, so so sits 70 to 100 mV above vinj and N2 keeps its margin at ss_hot. With 0.4 by 50 um the shift
-reached 0.2 V at ff_cold_wcs, the servo's output PMOS neared triode, and its inputs sat 12.6 mV apart, which
-the loop bench does not trust. The adder sink MS5 takes its gate from a new line, a reference unit over
-0.1 V of rppd fed from the PMOS line, with 0.1 V of rppd in its own source. The same on M3's sink MS1 took
-0.04 dB more off NF but left MS1 11 mV of margin in LG at ss_hot, where M3 carries both sinks. RO2 at
-19.5 um puts out 1 % under half of vdd, which gives JA and JB 6 mV more at ff hot at the cost of M4CA's
-margin at ss_hot. RJA and RJB stop at 5.75 um, where JA keeps 53 mV in LG at ff_hot_low (code 7) against
-M4A's 45 mV there. At 6 um JA fell to 29 mV.
+In attempt 5 an NMOS of 0.4 by 100 um on nb draws 45 to 70 nA from vinj through the servo's 1.2 Mohm filter,
+so so sits 62 mV (ss_hot) to 129 mV (ff_cold_wcs) above vinj and N2 keeps 56 mV at ss_hot, code 7. With 0.4 by
+50 um the current and the shift doubled at ff_cold_wcs, the servo's output PMOS neared triode, and its inputs
+sat 12.6 mV apart, which the loop bench does not trust. The adder sink MS5 takes its gate from a new line, a
+reference unit over 0.1 V of rppd fed from the PMOS line, with 0.1 V of rppd in its own source. The same on
+M3's sink MS1 took 0.04 dB more off NF but left MS1 11 mV of margin in LG at ss_hot, where M3 carries both
+sinks. RO2 at 19.5 um puts out 1 % under half of vdd, which gives JA and JB 6 mV more at ff hot at the cost of
+M4CA's margin at ss_hot. RJA and RJB stop at 5.75 um, where JA keeps 53 mV in LG at ff_hot_low (code 7)
+against M4A's 45 mV there. At 6 um, with out at half of vdd, JA fell to 29 mV.
 
-On the drawn pair, from `make crossings`, the trimmed HG noise figure is 3.88 dB at ff_hot_low_bcs, 3.81 dB
-at ff_hot_high_bcs and 3.96 dB at ss_hot_bcs, and 3.14 dB at tt. The least HG gain at ss_hot rose from 11.89 to
-11.95 dB, and the least headroom at the crossings is still M4A's 34 mV at ff_hot_low_bcs, code 7.
+On the drawn pair, from `make crossings`, the trimmed HG noise figure is 3.88 dB at ff_hot_low_bcs, 3.81 dB at
+ff_hot_high_bcs and 3.96 dB at ss_hot_bcs. In the full run of signoff/lna.toml it is 3.14 dB at tt, and the
+least HG gain at ss_hot rose from 11.89 to 11.95 dB. The least headroom at the crossings is still M4A's 34 mV
+at ff_hot_low_bcs, code 7.

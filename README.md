@@ -43,7 +43,7 @@ In LG the 23 steered units of the input cascode pass their current to a dump loa
 M4B with 20. In LG the gate lines of M4B and of its cascode M4CB are clamped to vss and the matching injector
 units are turned off, so the feed-forward path carries 9/29 of its HG signal. M4B's part of C_G then
 terminates the input in series with an 82 ohm resistor and a switch to vss. The step is set by the unit
-counts, and on the extracted pair it lies between 9.1 and 10.6 dB over the corners of CI and every pair of
+counts, and on the extracted pair it lies between 9.3 and 10.7 dB over the corners of CI and every pair of
 codes.
 
 ## Pins
@@ -52,7 +52,7 @@ codes.
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
 | inp, inn | input | 100 ohm differential RF input, DC-biased inside; the source must be floating or AC-coupled |
-| outp, outn | output | to the mixer, DC at half of vdd (0.61 V at 1.2 V) |
+| outp, outn | output | to the mixer, DC near half of vdd (0.60 V at 1.2 V) |
 | ibias | input | 100 uA into the pin |
 | hg | input, static | 1 for high gain, 0 for high linearity |
 | t2 t1 t0 | input, static | trim code, 0 to 7, mid-code 4 |
@@ -63,23 +63,23 @@ Mode and trim are static pins decoded by one inverter, so the IP has no logic, n
 
 doc/datasheet.rst gives every row at mid-code and trimmed, at each corner and in the mismatch samples,
 with the figures for integration and the trim procedure. Its tables come from `signoff run
-signoff/lna.toml` in `make test` of `.ci/run` on a clean clone at f63c3ff, on the extracted pair (Magic's
+signoff/lna.toml` in `make test` of `.ci/run` on a clean clone at ab7baa7, on the extracted pair (Magic's
 extraction reduced as in doc/layout.rst, which the agreement bench holds within 0.05 dB of Magic's own
 netlist) with 150 fF of pad on each input. The worst figures of that run over tt, ss_cold, ss_hot and
 ff_cold are below.
 
 | row | limit | worst | met |
 |---|---|---|---|
-| gain_hg: HG gain, pins to mixer load, least over 0.8 to 2.5 GHz and every code | at least 14 dB | 11.89 dB at ss_hot (12.91 dB at tt, 13.34 dB at ss_cold, 13.85 dB at ff_cold) | no, out of reach at ss_hot |
-| gain_step, and in 10 mismatch samples | 8.5 to 11.5 dB | 9.10 to 10.60 dB, samples 9.09 to 10.40 dB | yes |
-| s11_hg, s11_lg: input reflection into the mixer load | at most -9 dB | -9.65 dB at ss_hot, -9.77 dB at ff_cold | yes |
-| nf_hg: HG noise figure, trimmed, worst over the band, and in the samples | at most 4.0 dB | 3.79 dB at ss_hot (3.31 dB at tt), samples 3.26 to 3.32 dB | yes |
-| iip3_lg: LG IIP3 at codes 0, 4, 7 | at least -8 dBm | 7.40 dBm at ss_cold | yes |
-| k_hg, k_lg | above 1 | 3.13, 5.34 | yes |
-| power_hg (tt) | at most 30 mW | 29.07 mW at code 7 | yes |
+| gain_hg: HG gain, pins to mixer load, least over 0.8 to 2.5 GHz and every code | at least 14 dB | 11.95 dB at ss_hot (13.06 dB at tt, 13.47 dB at ss_cold, 14.08 dB at ff_cold) | no, out of reach at ss_hot; met at ff_cold |
+| gain_step, and in 10 mismatch samples | 8.5 to 11.5 dB | 9.29 to 10.70 dB, samples 9.26 to 10.61 dB | yes |
+| s11_hg, s11_lg: input reflection into the mixer load | at most -9 dB | -9.79 dB at ss_hot, -9.85 dB at ff_cold | yes |
+| nf_hg: HG noise figure, trimmed, worst over the band, and in the samples | at most 4.0 dB | 3.65 dB at ss_hot (3.14 dB at tt), samples 3.11 to 3.20 dB; 3.96 dB at the crossing ss_hot_bcs (doc/crossings.rst) | yes |
+| iip3_lg: LG IIP3 at codes 0, 4, 7 | at least -8 dBm | 7.77 dBm at ss_cold | yes |
+| k_hg, k_lg | above 1 | 3.11, 4.44 | yes |
+| power_hg (tt) | at most 30 mW | 29.18 mW at code 7 | yes |
 | model_hg, model_lg: model against transistors at 1.5 GHz | at most 0.5 dB | 0.06 dB, 0.09 dB | yes |
-| main_tt, main: tone gain after the supply ramp | at least 14 dB | 14.92 dB at ss_hot | yes |
-| fb_stability, servo_stability | at least 45 deg | 61.7 deg, 51.0 deg | yes |
+| main_tt, main: tone gain after the supply ramp | at least 14 dB | 15.06 dB at ss_hot | yes |
+| fb_stability, servo_stability | at least 45 deg | 60.7 deg, 51.1 deg | yes |
 | headroom (own row) | at least 50 mV | 52.3 mV at ss_hot | yes |
 | netlist agreement rows (own rows), tt and ss_hot | at most 0.05 dB | 0.013 dB (HG S11 at ss_hot) | yes |
 | trim_centre, trim_centre_mismatch | code 1 to 6 | 7 at every corner and sample | no, out of reach |
@@ -88,7 +88,8 @@ ff_cold are below.
 The rows that are missed stand in `signoff/pending` with their attempts in doc/failures.rst. The drawn pair
 and half pass DRC and LVS in `signoff/lna_pair.toml`, and the three planted faults are caught. The crossings
 outside CI are recorded in doc/crossings.rst, and the model's sweeps in
-doc/sweeps.rst. The whole of `.ci/run` took 12 minutes on this machine.
+doc/sweeps.rst. The whole of `.ci/run` took 33 minutes on this machine, most of it the iip3 bench's six transients per
+corner.
 
 ## Use
 
