@@ -1124,8 +1124,8 @@ netlist in scratch copies of the noise, op, ac and sp benches, with the NF worst
      - a degenerated PMOS bleed of about a third of I4 into d4a and d4b, with its own diode line, and RJA and
        RJB twice as long
      - 3.91, 3.98, 3.86 dB
-     - the bleed line's sink leaves saturation at ss_cold with 0.2 V or more of degeneration, and the
-       bleed's capacitance on d4 raises NF at 2.5 GHz, dropped
+     - the bleed line's sink keeps 6 mV at ss_hot with 0.2 V of degeneration and is in triode at every
+       corner but ff_cold with 0.3 V, and the bleed's capacitance on d4 raises NF at 2.5 GHz, dropped
    * - 3
      - M4A and M4B 1.2 times wider at the same current
      - 4.01, 4.06, 3.97 dB
