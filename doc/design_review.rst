@@ -249,8 +249,7 @@ cases through a reduced half-circuit of its own with the kit's devices. Its abso
    * - W1
      - HG, ss_hot and the hot crossings, 2.5 GHz: the gain falls 0.85 to 1.14 dB from tt, below 14 dB.
      - fatal
-     - None found within the power row and headroom at 1.14 V (doc/failures.rst, "Band-edge gain, second
-       series").
+     - None found within the power row and headroom at 1.14 V (doc/records/gain_band_edge_second_series.rst).
      - row gain_hg: 12.7 dB at ss_hot, missed and listed
    * - W2
      - Both modes, every corner: in the reduced half-circuit, 4 of 20 kept units gave a step of 12.3 to
@@ -338,7 +337,7 @@ single benches were run on the merged extracted netlist and on Magic's own per-f
        against 13.9 mS, x 197 fF against 3.24 mS on the merged netlist).
      - fatal
      - None within the specification's power row; the row is out of reach and stays printed with its best
-       figure (doc/failures.rst, "Band-edge bound at ss_hot").
+       figure (doc/records/gain_band_edge_bound.rst).
      - row gain_hg: 11.89 dB at ss_hot, missed and listed as out of reach
    * - X6
      - HG, ff, 90 C, bcs passives: trimmed NF 4.06 dB at 1.14 V, 4.11 dB at ss_hot_bcs.

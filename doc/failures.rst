@@ -130,29 +130,9 @@ the input (attempts 3 to 5). This is open and listed.
 Band-edge gain
 --------------
 
-Row gain_hg (at least 14 dB from 0.8 to 2.5 GHz) was missed on the schematic at tt by the first cuts:
-
-.. list-table::
-   :header-rows: 1
-
-   * - attempt
-     - change
-     - least gain, 0.8 to 2.5 GHz, tt
-   * - 1
-     - output and x capacitance cut as above
-     - 13.4 dB
-   * - 2
-     - injector base raised from 22 to 26 fingers (I4 from 5.6 to 6.5 mA)
-     - 13.4 dB, no gain, because M4 left saturation at the higher density
-   * - 3
-     - cascode M4C at 0.18 um, then M3 from 60 to 30 um and M2 from 100 to 70 um
-     - 13.3 dB with the longer cascode, 13.9 dB with the narrower devices
-   * - 4
-     - M1 from 160 to 200 um with the bleed doubled, M4 from 300 to 400 um at the same current, M3's sink from
-       1.5 to 1 mA, output switches from 50 to 40 um
-     - 14.4 dB over every code (14.6 dB at mid-code)
-
-The row is met at tt. The same schematic gives 13.1 dB at ss_hot, where gm4 falls with the bias currents.
+Row gain_hg (at least 14 dB from 0.8 to 2.5 GHz) was missed on the schematic at tt by the first cuts. Four
+attempts met it at tt and left it short at ss_hot, where gm4 falls with the bias currents. Their record is
+doc/records/gain_band_edge_first_series.rst.
 
 Constant-gm bias rejected
 -------------------------
@@ -275,99 +255,19 @@ gm4/gm5 nearer the cancelling balance and NF to 3.00 dB (3.32 dB at ss_hot), wit
 Band-edge gain, second series
 -----------------------------
 
-Row gain_hg on the revised circuit, least over 0.8 to 2.5 GHz and every code:
-
-.. list-table::
-   :header-rows: 1
-
-   * - attempt
-     - change
-     - tt
-     - ss_hot
-   * - 5
-     - current steering, AC-coupled adder, servo on the injector, I1 2.6 mA without bleed
-     - 14.0 dB (mid-code)
-     - 13.1 dB (mid-code)
-   * - 6
-     - bleed into the cascode's source, R_L 300 ohm, A from 5.9 to 7.3
-     - 15.1 dB (mid-code)
-     - 13.9 dB (mid-code)
-   * - 7
-     - M4 from 400 to 320 um for S11, M4C and the injector widened for headroom at ss_hot and at code 7,
-       capacitors on the injector gates, I5 raised to 0.62 mA
-     - 13.7 dB
-     - 12.7 dB
-   * - 8
-     - a PMOS bleed of a third of I4 into d4, so M4C and the injector carry two thirds and shrink by a third
-       (a scratch copy of the cells, not committed; second round below)
-     - 14.3 dB
-     - 13.4 dB
-
-The row is not met. The out node carries about 660 fF (mixer 200, M4C units 160, injector 180, adder branch
-90, wire 30) against about 15 mS, which puts its pole near 3.6 GHz, and the widths of M4C and the injector
-are set by headroom at 1.14 V. Any gain bought at out costs S11 (M4's width), power (the 30 mW row) or
-headroom. Attempt 8 took 140 fF off out but moved the step to 10.2 to 11.9 dB and left M4 44 mV at ff_cold.
-A second round in the scratch copy (6 of 26 units, M2's units widened to keep its density, M4C and the
-injector sized for I4 less the 2.2 mA bleed, the M4C dump load lowered) gave 14.2 dB at tt and 13.3 dB at
-ss_hot, a step of 9.1 to 11.1 dB, S11 of -10.3 dB (HG) and -10.0 dB (LG) at ss_hot, NF of 3.09 dB at tt and
-3.41 dB at ss_hot, and 48 mV of headroom at ss_hot (the vcas4 feed), all single runs per corner on the
-schematic. It is not adopted: the half it gains leaves the row 2 dB short on the extracted pair, where the least
-HG gain is 12.5 dB at tt and 11.6 dB at ss_hot (out carries about 140 fF of wiring and MIM plates more than
-the schematic did), and it needs a new vcas4 feed for its headroom at ss_hot.
+Attempts 5 to 8 on the revised circuit and a second scratch round did not meet row gain_hg. The out node
+carries about 660 fF against about 15 mS on the schematic, and the widths of M4C and the injector are set by
+headroom at 1.14 V, so any gain bought at out costs S11, power or headroom. Their record is
+doc/records/gain_band_edge_second_series.rst.
 
 Band-edge bound at ss_hot
 -------------------------
 
-Row gain_hg is out of reach at ss_hot (ss, 1.14 V, 90 C) inside the 30 mW row with the five blocks. At 2.5 GHz
-both the output and x have their pole near 2.6 GHz on the drawn pair, so the gain falls 4.3 dB from 0.8 to
-2.5 GHz (16.20 to 11.90 dB at code 4 on the merged netlist). The budget per half at ss_hot, HG, code 0, on the
-merged netlist of the drawn pair:
-
-.. list-table::
-   :header-rows: 1
-
-   * - node
-     - total
-     - set by the specification or by the gm needed
-     - set by a design choice
-   * - out
-     - 843 fF, 13.9 mS
-     - mixer 200 fF and 3.33 mS, drains of M4CA and M4CB 160 fF, M5 8.1 mS
-     - injector drains 176 fF and 1.8 mS with 50 fF of their wiring, s5 behind C_c 160 fF (62 fF of it the
-       bottom plates of C_c), out wiring 172 fF
-   * - x
-     - 197 fF, 3.24 mS
-     - R_L 332 ohm, drains of M2A and M2B 50 fF
-     - wiring 38 fF, g3 behind C_3 44 fF, g5 behind C_A 66 fF
-
-Four edits of the merged netlist at ss_hot bound what the five blocks can give:
-
-.. list-table::
-   :header-rows: 1
-
-   * - run
-     - edit
-     - least HG gain, code 0 and code 7
-   * - e1
-     - injector at half width (about 1.4 times its overdrive), 25 fF less of its wiring on out
-     - 12.07 and 12.50 dB
-   * - e2
-     - e1, and 25 fF off x, 12 fF off g3, 14 fF off g5, the steering capacitance off d1 (37 fF) and d4 (118 fF)
-     - 12.94 and 13.31 dB
-   * - e3
-     - e2, and out with s5 cut to a 500 fF floor, 45 fF off in, 40 fF off g4
-     - 13.79 and 14.09 dB
-   * - e4
-     - e3 with I4 1.64 times larger
-     - 13.98 and 11.34 dB, K in HG 1.06
-
-e3 takes off more than a drawing can, because a 500 fF floor at out needs M5's source DC-coupled to out, and
-its gate would then sit at 1.152 V against 1.14 V of supply. More I4 lifts the low codes by about 0.3 dB for
-each 32 % of current, and costs K, headroom and about 36 mW at tt. M5's current cannot widen out's bandwidth
-with the adder AC-coupled, and neutralising Miller capacitance helps only at the input, where it worsened the
-HG match. The five blocks are therefore bounded near 14.0 dB at 2.5 GHz at ss_hot with no margin, and the
-row stays printed as unmet with its best figure. The input match revision (below) raises that figure toward
-the bound.
+Row gain_hg is out of reach at ss_hot (ss, 1.14 V, 90 C) inside the 30 mW row with the five blocks: out and
+x both have their pole near 2.6 GHz on the drawn pair, and four edits of its merged netlist bound the least
+HG gain near 14.0 dB at 2.5 GHz with no margin. The row stays printed as unmet with its best figure. The
+record of the node budget and the four runs is doc/records/gain_band_edge_bound.rst. The input match
+revision (below) raises that figure toward the bound.
 
 Drawn pair
 ----------
