@@ -85,11 +85,11 @@ ff_cold are below.
 | trim_centre, trim_centre_mismatch | code 1 to 6 | 7 at every corner and sample | no, out of reach |
 | trim_loss rows (own rows), both modes, corners and samples | at most 0.1 dB | 0 | yes |
 
-The rows that are missed stand in `signoff/pending` with their attempts in doc/failures.rst. The drawn pair
-and half pass DRC and LVS in `signoff/lna_pair.toml`, and the three planted faults are caught. The crossings
-outside CI are recorded in doc/crossings.rst, and the model's sweeps in
-doc/sweeps.rst. The whole of `.ci/run` took 33 minutes on this machine, most of it the iip3 bench's six transients per
-corner.
+The rows that are missed stand in `signoff/pending` with their attempts in doc/failures.rst, and the records
+of the rows out of reach in doc/records. The drawn pair and half pass DRC and LVS in `signoff/lna_pair.toml`,
+and the three planted faults are caught. The crossings outside CI are recorded in doc/crossings.rst, and the
+model's sweeps in doc/sweeps.rst. The whole of `.ci/run` on a clean clone at ea24c63 took 15 minutes on this
+machine.
 
 ## Use
 
