@@ -277,6 +277,12 @@ Rppd.a); it is now 10 x 0.5 um (20 ohm). On the extracted pair the signal nets c
 10 to 40 fF of estimated wire load, about 100 fF of it on in from the MIM instances themselves, and the
 least HG gain fell from 13.7 to 11.2 dB and S11 to -5.9 dB at tt (doc/layout.rst).
 
+The level shift's sink SK, an NMOS of 0.4 by 100 um drawn without a ring, had the middle 13.4 um of its active
+more than 20 um from any substrate tie (rule LU.b): the rings of its row end at its ends, and those of the row
+below lie 20.0 um under it. The kit's KLayout deck did not flag it, because it passes a shape that touches the
+grown ties anywhere. A tie now runs under SK along the row's vss rail; on the drawn pair and half every part
+of N+Activ outside NWell is then within 20 um of a tie, as measured by growing the ties by 20 um in KLayout.
+
 Input match on the extracted pair
 ---------------------------------
 

@@ -76,6 +76,11 @@ bulk rail. CA has its tabs swapped left for right to keep its top plate next to 
 of the CF row with its fb end uppermost, and the trunk of fb stops at its track, where `layout/lna.tcl` joins
 it on metal3 to the trunk of in.
 
+SK, the level shift's sink of 0.4 by 100 um, is too narrow for a ring of its own. A substrate tie runs
+under it along its row's vss rail, 0.5 um in from its ends, so that every part of its active lies within the
+20 um from N+Activ to a substrate tie of the kit's latch-up rule LU.b. The rings at its ends and those of the
+row below would leave the middle 13.4 um of its active farther than that.
+
 The drain and source contacts of M1, the M2 array, M3 and M5 cover half of each finger (the `coverage`
 table), and their straps are drawn inside the shortened contacts. The shorter metal1 stripes couple less
 from x to d1 in the M2 array and from the gates of M1, M3 and M5 to their drains and sources. The contact

@@ -1070,6 +1070,23 @@ proc draw_half {} {
             set ::current [lindex $line 0]
             terminal $bulk [expr {$x0 + 0.25}] $rail_y 0.4 0
             set ::current {}
+
+            # a long bare nmos has no ring of its own, and the rings beside it are too far from its middle
+            # for the 20 um latch-up distance of N+Activ to a substrate tie (LU.b), so a tie runs along
+            # the rail under it, 0.5 um in from its ends
+            if {$bulk eq "vss"} {
+                foreach name $line {
+                    if {[kind $name] ne "nmos" || ![bare $name]} {
+                        continue
+                    }
+                    lassign [bbox $name] bx0 - bx1
+                    if {$bx1 - $bx0 < 4.0} {
+                        continue
+                    }
+                    rect psd [expr {$bx0 + 0.5}] [expr {$rail_y - 0.15}] [expr {$bx1 - 0.5}] [expr {$rail_y + 0.15}]
+                    rect psc [expr {$bx0 + 0.57}] [expr {$rail_y - 0.08}] [expr {$bx1 - 0.57}] [expr {$rail_y + 0.08}]
+                }
+            }
         }
 
         # stubs that go down join the channel below
