@@ -1071,9 +1071,10 @@ proc draw_half {} {
             terminal $bulk [expr {$x0 + 0.25}] $rail_y 0.4 0
             set ::current {}
 
-            # a long bare nmos has no ring of its own, and the rings beside it are too far from its middle
-            # for the 20 um latch-up distance of N+Activ to a substrate tie (LU.b), so a tie runs along
-            # the rail under it, 0.5 um in from its ends
+            # a bare nmos has no ring of its own, and along a long one the rings beside it are too far from
+            # its middle for the 20 um latch-up distance of N+Activ to a substrate tie (LU.b), so a tie runs
+            # along the rail under each one over 4 um, 0.5 um in from its ends; the short ones sit between
+            # rings
             if {$bulk eq "vss"} {
                 foreach name $line {
                     if {[kind $name] ne "nmos" || ![bare $name]} {
